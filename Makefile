@@ -1,0 +1,54 @@
+export TMPDIR = /tmp
+
+KIT_HD   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+RTL_OUT  = build/rtl
+CTRL_PORTS = CLK,MODE,RSTN,DEC,PCK,CMPCK,READY,VDD,VSS
+
+.PHONY: all rtl rtl-test saves test signoff check
+
+all: rtl saves
+
+# CONTROLLER NETLISTS
+rtl: $(RTL_OUT)/vbb_ctrl.spice
+
+$(RTL_OUT)/vbb_ctrl.v $(RTL_OUT)/vbb_ctrl.json &: rtl/vbb_ctrl.sv rtl/synth.tcl
+	mkdir -p $(RTL_OUT)
+	yosys -q -l $(RTL_OUT)/yosys.log -c rtl/synth.tcl
+
+$(RTL_OUT)/vbb_ctrl.spice: $(RTL_OUT)/vbb_ctrl.json tools/spice_netlist.py
+	python3 tools/spice_netlist.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+		--top vbb_ctrl --ports $(CTRL_PORTS) -o $@
+
+# CONTROLLER TESTBENCH
+# The same bench runs on the RTL and on the mapped netlist with the kit's functional cell models.
+IVERILOG = iverilog -g2012 -Wall -Wno-timescale
+
+rtl-test: $(RTL_OUT)/vbb_ctrl.v
+	mkdir -p $(RTL_OUT)/test
+	$(IVERILOG) -o $(RTL_OUT)/test/rtl.vvp tests/rtl/vbb_ctrl_tb.sv rtl/vbb_ctrl.sv
+	vvp -n $(RTL_OUT)/test/rtl.vvp
+	$(IVERILOG) -Wno-portbind -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(RTL_OUT)/test/gates.vvp \
+		tests/rtl/vbb_ctrl_tb.sv $(RTL_OUT)/vbb_ctrl.v \
+		$(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+	vvp -n $(RTL_OUT)/test/gates.vvp
+
+# BENCH SAVE LIST
+# Every net a thin device touches in the top-level benches, for the stress post script
+saves: build/saves/dut.spice
+
+build/saves/dut.spice: benches/dut.spice benches/gaincell_array.spice $(wildcard circuits/*.spice) \
+		$(RTL_OUT)/vbb_ctrl.spice tools/stress.py
+	mkdir -p build/saves
+	python3 tools/stress.py saves --netlist benches/dut.spice $(wildcard circuits/vbb_*.spice) > $@.tmp
+	mv $@.tmp $@
+
+# TESTS AND SIGN-OFF
+test: rtl-test
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/vbbgen.toml
+
+check: test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending

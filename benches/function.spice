@@ -1,0 +1,58 @@
+* vbbgen whole sequence: wake-up, retention, return to fast mode under a 20 uA step
+
+* SUPPLIES AND CONTROLS
+vdd vdd 0 {vdd}
+vddio vddio 0 {vdd}
+vrstn rstnsrc 0 pwl(0 0 100n 0 101n {vdd})
+rrstn rstnsrc rstn 1k
+vref vrefsrc 0 {vref}
+rref vrefsrc vref 1k
+* MODE to fast at 22 us, together with the load step
+vmode modesrc 0 pwl(0 0 22u 0 22.001u {vdd})
+rmode modesrc mode 1k
+
+.include benches/dut.spice
+
+* LOAD
+* 140 MOhm throughout, and 35 kOhm switched in at 22 us
+rload vbb 0 140meg
+vstep stepctl 0 pwl(0 0 22u 0 22.001u 1)
+bstep vbb 0 i = v(vbb)*v(stepctl)/35k
+
+.ic v(vbb)=0
+
+.control
+set num_threads=1
+save v(vdd) v(vbb) v(ready) v(xdut.pck)
+tran 0.5n 26u
+
+* WAKE-UP
+* READY must rise with VBB already in the window and stay high to the end
+meas tran t_ready when v(ready)=0.55 rise=1
+meas tran vbb_at_ready find v(vbb) when v(ready)=0.55 rise=1
+let t_settled = t_ready + 10n
+meas tran ready_low min v(ready) from=$&t_settled to=26u
+let valid = (vbb_at_ready lt -0.65) * (vbb_at_ready gt -0.75) * (ready_low gt 0.55)
+
+* RETENTION, 6 to 22 us
+meas tran vbb_ret avg v(vbb) from=6u to=22u
+meas tran pck_ret integ v(xdut.pck) from=6u to=22u
+let ret_pump_periods = floor(pck_ret/(v(vdd)[0]*25n) + 0.5)
+
+* FAST MODE AFTER THE STEP
+meas tran vbb_peak max v(vbb) from=22u to=24u
+meas tran vbb_fast avg v(vbb) from=24u to=26u
+let droop_mv = 1000*(vbb_peak + 0.7)
+
+* WORST LEVEL ERROR
+let error_ret = abs(vbb_ret + 0.7)
+let error_fast = abs(vbb_fast + 0.7)
+let level_error_mv = 1000*(error_ret + error_fast + abs(error_ret - error_fast))/2
+if valid = 0
+  echo "# READY rose outside the window or fell again: the level error is void"
+  let level_error_mv = 999
+end
+
+print level_error_mv droop_mv vbb_ret vbb_fast ret_pump_periods t_ready vbb_at_ready ready_low
+.endc
+.end

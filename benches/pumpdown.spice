@@ -1,0 +1,22 @@
+* vbbgen pump-down from 0 V, fast mode, well and array only
+
+* SUPPLIES AND CONTROLS
+vdd vdd 0 {vdd}
+vddio vddio 0 {vdd}
+vmode mode 0 {vdd}
+vrstn rstnsrc 0 pwl(0 0 100n 0 101n {vdd})
+rrstn rstnsrc rstn 1k
+vref vrefsrc 0 {vref}
+rref vrefsrc vref 1k
+
+.include benches/dut.spice
+.include build/saves/dut.spice
+
+.ic v(vbb)=0
+
+.control
+set num_threads=1
+tran 0.5n 5.1u
+write pumpdown.raw
+.endc
+.end

@@ -1,0 +1,28 @@
+* vbbgen start-up from a 2 us supply ramp with every node at 0
+
+.param startmode=1
+
+* SUPPLIES AND CONTROLS
+vdd vdd 0 pwl(0 0 2u {vdd})
+vddio vddio 0 pwl(0 0 2u {vdd})
+vmode mode 0 pwl(0 0 2u {vdd*startmode})
+vrstn rstnsrc 0 pwl(0 0 2u 0 2.001u {vdd})
+rrstn rstnsrc rstn 1k
+vref vrefsrc 0 {vref}
+rref vrefsrc vref 1k
+
+.include benches/dut.spice
+.include build/saves/dut.spice
+
+* LOAD
+* startmode 1 is fast mode at 20 uA, startmode 0 retention at 5 nA
+rload vbb 0 {startmode > 0.5 ? 35k : 140meg}
+
+.control
+set num_threads=1
+tran 0.5n 9u uic
+* lower of the two latch nodes, over VDD: near -1 once the latch has resolved
+let latch_low = (v(xdut.nc)+v(xdut.nd)-abs(v(xdut.nc)-v(xdut.nd)))/(2*v(vdd)[length(v(vdd))-1])
+write startup.raw
+.endc
+.end

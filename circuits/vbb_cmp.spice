@@ -1,0 +1,87 @@
+.subckt vbb_cmp CMPCK VMID DEC VDD VSS
+
+* CLOCK INVERTER
+XMCKP ckb CMPCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the two output reset gates
+XMCKN ckb CMPCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* TAIL GATE
+* The tail is switched off as soon as SETB or RSTB falls. T then stops short of VDD, which saves
+* about a fifth of the energy a decision, most of it gate charge of the input pair.
+XMG1 tailg CMPCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND3 pull-ups, tail off within 1 ns
+XMG2 tailg setb  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG3 tailg rstb  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG4 tailg CMPCK ng1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; three in series, widened to turn the tail on fast
+XMG5 ng1   setb  ng2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMG6 ng2   rstb  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* STRONGARM
+* Input pair W*L = 9.0 um^2, 1.95 mV sigma a device. At 0 V common mode and ss_cold the pair runs
+* near threshold, so L=0.3 is kept short for current. Shorter L only adds gate charge.
+XMT  tail tailg VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; tail node at 1.0 V 0.7 ns after turn-on at ss_cold
+XMI1 p1   VMID  tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.3 nf=4 ad=4.35 as=6.53 pd=31.2 ps=46.7 ; 9.0 um^2, 1.95 mV sigma
+XMI2 p2   vrn   tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.3 nf=4 ad=4.35 as=6.53 pd=31.2 ps=46.7
+XMP1 out1 out2  p1   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 9 mV sigma, low Vt for 1.1 V headroom
+XMP2 out2 out1  p2   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1 out1 out2  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; small, least load on the outputs
+XMN2 out2 out1  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* RESET
+* P1 and P2 have no reset switch. They settle through the diode-connected cross pair, which
+* stores its own threshold mismatch and removes most of it from the decision.
+XMR1 out1 ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; outputs only, minimum size
+XMR2 out2 ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* OUTPUT INVERTERS
+* Strong pull-downs put the threshold low, so a rising output is seen early.
+XMS1P setb out2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; skewed low threshold
+XMS1N setb out2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMS2P rstb out1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS2N rstb out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* NAND SET-RESET LATCH
+XMLA1 DEC  setb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; set path drives DEC directly
+XMLA2 DEC  decb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA3 DEC  setb na  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; DEC falls after two stages, so wider
+XMLA4 na   decb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLB1 decb rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; first stage of the DEC-falling path
+XMLB2 decb DEC  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback side of the latch
+XMLB3 decb rstb nb  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLB4 nb   DEC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* VRN REPLICA
+* Six units parallel to seven, the same units as the divider, so VRN sees the divider's
+* Thevenin resistance at every corner and a kick lands on both inputs alike.
+XRA1 vrn  ra1  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRA2 ra1  ra2  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRA3 ra2  ra3  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRA4 ra3  ra4  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRA5 ra4  ra5  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRA6 ra5  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRB1 vrn  rb1  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRB2 rb1  rb2  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRB3 rb2  rb3  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRB4 rb3  rb4  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRB5 rb4  rb5  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRB6 rb5  rb6  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRB7 rb6  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+
+* Same two MIMs as the divider, top plates on VRN
+XCRU vrn VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCRL vrn VSS sky130_fd_pr__cap_mim_m3_1 w=28.1 l=31.5
+
+* WIRING
+CWM  VMID VSS 5f
+CWR  vrn  VSS 10f  ; VMID wire in both blocks
+CWT  tail VSS 3f
+CWP1 p1   VSS 2f
+CWP2 p2   VSS 2f
+CWO1 out1 VSS 1f
+CWO2 out2 VSS 1f
+CWS  setb VSS 1f
+CWQ  rstb VSS 1f
+CWK  ckb  VSS 2f
+CWG  tailg VSS 2f
+CWD  DEC  VSS 3f
+CWN  decb VSS 1f
+
+.ends vbb_cmp
