@@ -39,6 +39,7 @@ meas tran na_hi find v(na) at=400n
 meas tran nb_hi find v(nb) at=380n
 let lo = 0.1*v(vdd)[0]
 let hi = 0.9*v(vdd)[0]
+* NA and NB from 10 % to 90 % of VDD as their pull-ups switch on
 meas tran t_na_rise trig v(na) val=$&lo rise=last targ v(na) val=$&hi rise=last
 meas tran t_nb_rise trig v(nb) val=$&lo rise=last targ v(nb) val=$&hi rise=last
 meas tran nc_min min v(nc) from=310n to=410n
@@ -47,7 +48,11 @@ meas tran ipump avg i(vwell) from=210n to=410n
 meas tran idd avg i(vdd) from=210n to=410n
 let ipump_ua = -ipump*1e6
 let idd_ua = -idd*1e6
-print e_resid f_resid t_na_rise t_nb_rise na_lo na_hi nb_lo nb_hi nc_min nd_min ipump_ua idd_ua
+let e_resid_mv = 1e3*e_resid
+let f_resid_mv = 1e3*f_resid
+let na_rise_ns = 1e9*t_na_rise
+let nb_rise_ns = 1e9*t_nb_rise
+print e_resid_mv f_resid_mv na_rise_ns nb_rise_ns na_lo na_hi nb_lo nb_hi nc_min nd_min ipump_ua idd_ua
 write pumpblk.raw
 .endc
 .end
