@@ -3,9 +3,10 @@ Design review
 
 Before any design work the plan went through a design review, in which concrete cases were
 worked through it at the worst corner. The table keeps each finding with its severity, the
-fix taken (or the reason for none) and the test or run that covers it. Figures come from the schematic, in the
-``signoff sim`` runs named in the last column; the row names are those of
-``signoff/vbbgen.toml``.
+fix taken (or the reason for none) and the test or run that covers it. Figures come from the
+schematic. Row figures are from the CI run of ``signoff run signoff/vbbgen.toml``; block-bench
+figures are from ``signoff sim signoff/vbbgen.toml pumpblk`` and ``cmp`` at the corner named.
+Row names are those of ``signoff/vbbgen.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -19,9 +20,9 @@ fix taken (or the reason for none) and the test or run that covers it. Figures c
        the pump node stops at 0.2 V and the pump capacity falls below the 20 uA load.
      - serious
      - Thin lvt discharge PMOS, n-well on VSS, turned on as its flying cap starts up.
-     - Pump block bench at ss_cold: residual 34 mV, 37 uA into VBB at -0.70 V.
-       level_fast at ss_cold: -0.6995 V. stress_pumpdown and stress_startup at ff_hot:
-       1.89 V and 1.90 V (limit 1.95 V).
+     - Pump block bench at ss_cold: residual 50 mV, 31 uA into VBB at -0.70 V.
+       level_fast at ss_cold: -0.697 V. stress_pumpdown and stress_startup at ff_hot:
+       1.82 V and 1.66 V (limit 1.95 V).
    * - A thick ECG pull-up with VDD of drive needs 20 to 50 ns to raise NA at ss_cold.
      - serious
      - Thin switch in series with a thick cascode gated by the other latch node, so the
@@ -34,7 +35,7 @@ fix taken (or the reason for none) and the test or run that covers it. Figures c
      - The flying caps wait for a replica of the NA or NB pull-down (same thick NMOS, same
        drive) held in a set-reset latch, and each transfer window opens only once its flying
        cap is sensed low. The spacing tracks the ECG node at every corner.
-     - reverse_charge_fc in the fast bench: 0.22 fC (ss_cold), 0.51 fC (tt), 1.64 fC
+     - reverse_charge_fc in the fast bench: 0.23 fC (ss_cold), 0.47 fC (tt), 1.36 fC
        (ff_hot) a pump period.
    * - The comparator kick is one-sided, 12 to 24 mV at VMID, always toward pumping, which
        puts the retention level near -0.77 V.
@@ -42,7 +43,8 @@ fix taken (or the reason for none) and the test or run that covers it. Figures c
      - VRN is a replica of VMID's impedance from VSS, so the kick is common mode; the
        divider capacitance is 2 pF, and VREF is decoupled so the replica matches.
      - Comparator block bench: differential kick 0.95 mV (tt), 1.33 mV (ff_hot) in both
-       modes, mean residual under 0.01 mV. level_retention: -0.7145 V at tt.
+       modes, mean residual under 0.01 mV. level_retention: -0.717 V at tt, and -0.730 V
+       in the worst of 10 mismatch samples.
    * - The start-up bench held a retention-mode circuit to a fast-mode load.
      - serious
      - The start-up row runs at startmode 1 (fast, 35 kOhm) and startmode 0 (retention,
@@ -53,30 +55,32 @@ fix taken (or the reason for none) and the test or run that covers it. Figures c
      - serious
      - Ripple prescaler with only its first stage on CLK; prescaler and READY logic stopped
        in fast mode.
-     - retention_current: 1.76 uA at tt. Controller block bench: 1.26 uA of it.
-       efficiency: 35.7 % at ff_hot.
+     - retention_current: 1.75 uA at tt. Controller block bench: 1.26 uA of it.
+       efficiency: 36.3 % at ff_hot, the tightest row.
    * - CI time over the aim with 256 array devices and the transistor-level controller.
      - serious
-     - Two-device array model. The first top-level benches cost 16 to 18 CPU-s per
-       simulated us at tt, which sets the CI budget.
-     - CPU time of each bench, recorded with the first landing.
+     - Two-device array model; the retention bench settles 6 us, not 2 us, for the case
+       at the end of this table. The top-level benches cost 15 to 18 CPU-s per simulated us
+       at tt.
+     - The whole CI run took 20 minutes on 8 cores.
    * - Pumping every period before READY drives VBB to about -1.08 V at ff_hot.
      - minor
      - Every period is decided (not pumped) until READY.
-     - function (VBB -0.745 V when READY rises at ff_hot) and startup at startmode 0.
+     - function and startup at startmode 0: VBB lies between -0.73 and -0.75 V when READY
+       rises, inside the window.
    * - The return to fast mode under a load step waits for the prescaler.
      - minor
      - MODE to fast clears the prescaler and takes effect within 3 CLK periods.
-     - function: droop 23 mV at tt, 25 mV at ss_cold.
+     - function: droop 26 mV at tt, 20 mV at ss_cold, 16 mV at ff_hot.
    * - The parasitic npn at each transfer source draws clamping charge from VDD near VBB = 0.
      - minor
      - The kit's npn_05v5, scaled to the 0.9 um^2 source, is placed in vbb_pump itself, so
        every bench carries it.
-     - pumpdown_time: 0.67 us at tt, 0.86 us at ss_cold.
+     - pumpdown_time: 0.68 us at tt, 1.11 us at ss_cold.
    * - The array's write transistors see about 2.0 V from drain to body at ff_hot.
      - minor
      - The stress rows count the IP's devices; the array's figure is printed beside them.
-     - vmax_array_v: 2.05 V in pumpdown at ff_hot (the array's concern, not a row).
+     - vmax_array_v: 2.04 V in pumpdown at ff_hot (the array's concern, not a row).
    * - n-wells on VSS drawn inside the deep n-well short VDD to VSS.
      - minor
      - The layout places them outside at the kit's spacing.
@@ -97,4 +101,5 @@ fix taken (or the reason for none) and the test or run that covers it. Figures c
      - The retention bench starts at -0.60 V and settles 6 us before its 16 us window. Two
        rows of our own require at least one pump period in the retention window of the
        retention and function benches.
-     - retention_pump_periods (2 at tt) and function_retention_pumps (1 at tt).
+     - retention_pump_periods (1 to 3 over the corners) and function_retention_pumps
+       (1 to 3).

@@ -38,7 +38,25 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet) in the CI run of `signoff run signoff/vbbgen.toml` on this revision, at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, high R and C) and ff_hot (1.3 V, 70 C, low R and C). The mismatch rows use 10 fixed-seed samples at tt. The specification holds pump-down time and efficiency to the extracted core, so those two rows are met on the schematic only.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Pump-down to -0.70 V within 50 mV (us) | at most 4 | 0.68 | 1.11 | 0.63 |
+| Largest voltage on a 1.8 V device, pump-down (V) | at most 1.95 | 1.62 | 1.49 | 1.82 |
+| Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.703 | -0.697 | -0.708 |
+| Same, 10 mismatch samples (V) | -0.75 to -0.65 | -0.717 to -0.695 | | |
+| Ripple, fast mode, 20 uA (mV) | at most 80 | 51 | 29 | 46 |
+| Efficiency, 35 kOhm (%) | at least 35 | 41.3 | 42.9 | 36.3 |
+| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.717 | -0.710 | -0.721 |
+| Same, 10 mismatch samples (V) | -0.75 to -0.65 | -0.730 to -0.706 | | |
+| Retention supply current (uA) | at most 3 | 1.75 | | |
+| Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 2.97 / 2.82 | 3.78 / 3.28 | 2.87 / 2.77 |
+| Largest voltage on a 1.8 V device, start-up (V) | at most 1.95 | 1.56 | 1.40 | 1.66 |
+| Whole sequence, worst level error (mV) | at most 50 | 17.6 | 12.5 | 25.9 |
+| Unregulated \|VBB\|/VDD, 1 uA (%), stretch | at least 90 | | 97.5 | |
+
+The model, logic and flow rows are not built yet and stand in signoff/pending with the layout, the planned faults and the datasheet.
 
 ## Use
 
