@@ -3,16 +3,16 @@
 .subckt vbb_clkdrv PCK IA IB P1 P2 Q1 Q2 VDD VSS
 
 * INPUT
-xn0 pb pck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp0 pb pck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn0 pb pck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, one gate load on PCK
+xp0 pb pck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2.4 x the NMOS for equal edges
 
 * DEAD-TIME REPLICAS
 * The flying caps may only move once NA or NB has fallen to its latch node at 0, which
 * takes a thick NMOS with only VDD of gate drive. Each replica is that pull-down (same
 * device, same drive, twice the load per um) so the spacing tracks it at every corner.
 * ra falls after PCK rises (NA's fall), rb after PCK falls (NB's fall).
-xmra ra pck vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.19 as=0.19 pd=1.74 ps=1.74
-xmrap ra pck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmra ra pck vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.19 as=0.19 pd=1.74 ps=1.74 ; the ECG pull-down at its least width
+xmrap ra pck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; restores ra within the half period
 xmrb rb pb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.19 as=0.19 pd=1.74 ps=1.74
 xmrbp rb pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 7 fF: about twice NA's 12 fF per 1.5 um, so the half-VDD trip lands near 0 on NA
@@ -21,9 +21,9 @@ crb rb vss 7f
 
 * DEAD-TIME LATCH
 * NAND set-reset: pd is set once ra has fallen, cleared once rb has fallen
-xnl1a pd ra nl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnl1a pd ra nl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; latch drives only two gates each side
 xnl1b nl1 pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpl1a pd ra vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xpl1a pd ra vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; 2 x for the series NMOS pair
 xpl1b pd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
 xnl2a pdb rb nl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnl2b nl2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -33,12 +33,12 @@ xpl2b pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * FLYING-CAP DRIVER P1 = not pd
 * The last stage sets the flying-cap edge. Faster edges outrun the discharge PMOS and
 * lift the pump node toward +0.8 V under a gate at -VDD at ff_hot, so it is kept small.
-xna1 a1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna1 a1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; taper of about 3 to 4 a stage
 xpa1 a1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.78 ps=2.78
 xna2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
 xpa2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna3 p1 a2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.58 ps=9.58
-xpa3 p1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.58 ps=13.58
+xna3 p1 a2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.58 ps=9.58 ; falls 2.5 pF in about 2 ns at ss_cold
+xpa3 p1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.58 ps=13.58 ; rise the discharge PMOS can follow at ff_hot
 
 * FLYING-CAP DRIVER P2 = pd
 xnb1 b1 pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -50,14 +50,14 @@ xpb3 p2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.58 p
 
 * AUX-CAP DRIVER Q1 = nand(PCK, pd)
 * Q1 and Q2 only recharge the latch nodes' loads through 1 pF, so small drivers serve
-xnq1a q1n pck nq1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xnq1a q1n pck nq1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; series pair at 2 x minimum
 xnq1b nq1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
 xpq1a q1n pck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpq1b q1n pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnq1c q1m q1n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xpq1c q1m q1n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnq1d q1 q1m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpq1d q1 q1m vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.58 ps=13.58
+xnq1d q1 q1m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; moves NC's 50 fF load through the aux cap in under 1 ns
+xpq1d q1 q1m vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.58 ps=13.58 ; 3 x the NMOS, the PMOS is weak at ss_cold
 
 * AUX-CAP DRIVER Q2 = nand(not PCK, not pd)
 xnq2a q2n pb nq2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
@@ -79,9 +79,9 @@ xps2 p2lo p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * ECG INPUTS
 * IA = nand(not PCK, P2 low): low through F's window
-xnia1 ia pb nia vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xnia1 ia pb nia vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; IA loads two small ECG gates only
 xnia2 nia p2lo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
-xpia1 ia pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xpia1 ia pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; IA must rise promptly with PCK
 xpia2 ia p2lo vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * IB = nand(PCK, P1 low): low through E's window
 xnib1 ib pck nib vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42

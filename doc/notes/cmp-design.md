@@ -56,5 +56,5 @@ The mismatch offset was run outside the sign-off command, on a copy of the switc
 ## Open items
 
 - The energy is about four times the 0.05 pJ a decision that the budget holds (see cmp-energy).
-- The controller's CMPCK rises 3.8 ns after CLK falls at ss_cold. With tdec_ns of 4.6 ns, DEC is final 8.4 ns after the falling edge, which is 0.4 ns later than a 17 ns margin to the next rising edge allows.
+- The controller's CMPCK rises 3.8 ns after CLK falls at ss_cold. With tdec_ns of 4.6 ns, DEC is final 8.4 ns after the falling edge, so 16.6 ns remain before the next rising edge against the plan's budget of 17 ns. The whole circuit regulates at ss_cold in the CI run (fast, retention and function benches, schematic), so the shortfall is in the budget, not in a row.
 - idd_idle_na is taken 400 to 800 ns after a decision and still falls with time there (2.3 nA to 1.7 nA in the core at tt), as the internal nodes discharge. The operating point with CMPCK low draws 0.2 nA at tt and 7 nA in the core at ff_hot.
