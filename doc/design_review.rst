@@ -62,7 +62,7 @@ Row names are those of ``signoff/vbbgen.toml``.
      - Two-device array model; the retention bench settles 6 us, not 2 us, for the case
        at the end of this table. The top-level benches cost 15 to 18 CPU-s per simulated us
        at tt.
-     - The whole CI run took 20 minutes on 8 cores.
+     - The whole CI run took 18.5 to 20 minutes on 8 cores (two runs of .ci/run).
    * - Pumping every period before READY drives VBB to about -1.08 V at ff_hot.
      - minor
      - Every period is decided (not pumped) until READY.
