@@ -1,6 +1,7 @@
 * vbbgen with the gain-cell array and the bench's input drivers
 
 .include circuits/vbbgen.spice
+.include circuits/vbb_wells.spice
 .include build/rtl/vbb_ctrl.spice
 .include benches/gaincell_array.spice
 

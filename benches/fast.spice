@@ -18,35 +18,79 @@ rload vbb 0 35k
 
 .control
 set num_threads=1
-save v(vdd) v(vbb) v(xdut.pck) v(xdut.xpump.e) v(xdut.xpump.f) i(vdd) i(vref)
-+ @m.xdut.xpump.xmte.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xpump.xmtf.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 0.5n 8u
+save v(vdd) v(vbb) v(xdut.pck) v(xdut.p1) v(xdut.p2) v(xdut.na) v(xdut.nb) v(xdut.nc) v(xdut.nd) i(vdd) i(vref)
+tran 0.5n 8u 0 5n
+let half = v(vdd)[0]/2
+let tenth = v(vdd)[0]/10
 
-* LEVEL AND RIPPLE, 3 us settling then a 5 us window
-meas tran vbb_mean_v avg v(vbb) from=3u to=8u
-meas tran vbb_pp pp v(vbb) from=3u to=8u
+* WINDOW
+* From the first burst of pump periods after 3 us of settling to a later burst start: a burst
+* starts at a rising PCK edge with no pump in the period before it. Of the bursts that start
+* between 7 and 8 us, the one that finds VBB closest to its level at the first is taken, so the
+* window holds whole limit cycles and the charge stored on the well hardly changes across it.
+* Every PCK pulse is one CLK high phase, so its area counts the edges to search.
+meas tran pck_all integ v(xdut.pck) from=0 to=8u
+let edges = floor(pck_all/(v(vdd)[0]*25n) + 0.5)
+let t_start = 0
+let t_end = 0
+let t_prev = 0
+let vbb_start = 0
+let best = 1
+let k = 1
+repeat $&edges
+  meas tran t_edge when v(xdut.pck)=$&half rise=$&k
+  meas tran vbb_edge find v(vbb) at=$&t_edge
+  let burst = (t_edge - t_prev) gt 75n
+  if burst
+    if t_start = 0
+      if t_edge ge 3u
+        let t_start = t_edge
+        let vbb_start = vbb_edge
+      end
+    end
+    if t_edge ge 7u
+      let miss = abs(vbb_edge - vbb_start)
+      if miss lt best
+        let best = miss
+        let t_end = t_edge
+      end
+    end
+  end
+  let t_prev = t_edge
+  let k = k + 1
+end
+let window_us = 1e6*(t_end - t_start)
+
+* LEVEL AND RIPPLE
+meas tran vbb_mean_v avg v(vbb) from=$&t_start to=$&t_end
+meas tran vbb_pp pp v(vbb) from=$&t_start to=$&t_end
 let vbb_ripple_mv = vbb_pp*1e3
+meas tran vbb_end find v(vbb) at=$&t_end
+let vbb_change_mv = 1e3*(vbb_end - vbb_start)
 
 * EFFICIENCY
 let pout = v(vbb)*v(vbb)/35k
 let pin = -v(vdd)*(i(vdd)+i(vref))
-meas tran pout_avg avg pout from=3u to=8u
-meas tran pin_avg avg pin from=3u to=8u
+meas tran pout_avg avg pout from=$&t_start to=$&t_end
+meas tran pin_avg avg pin from=$&t_start to=$&t_end
 let efficiency_pct = 100*pout_avg/pin_avg
 
-* REVERSE CHARGE
-* Charge pushed from a pump node back into VBB through either transfer NMOS, per
-* pump period in the window. BSIM4 reports the channel current unsigned, so the
-* direction is taken from the terminals: reverse while the pump node is above VBB.
-let id_e = @m.xdut.xpump.xmte.msky130_fd_pr__nfet_g5v0d10v5[id]
-let id_f = @m.xdut.xpump.xmtf.msky130_fd_pr__nfet_g5v0d10v5[id]
-let irev = abs(id_e)*(v(xdut.xpump.e) gt v(vbb)) + abs(id_f)*(v(xdut.xpump.f) gt v(vbb))
-meas tran qrev integ irev from=3u to=8u
-meas tran pck_area integ v(xdut.pck) from=3u to=8u
+* PUMP PERIODS
+meas tran pck_area integ v(xdut.pck) from=$&t_start to=$&t_end
 let pump_periods = floor(pck_area/(v(vdd)[0]*25n) + 0.5)
-let reverse_charge_fc = 1e15*qrev/pump_periods
 
-print vbb_mean_v vbb_ripple_mv efficiency_pct reverse_charge_fc pump_periods
+* DEAD TIME, FIRST PUMP PERIOD OF THE WINDOW
+* From a transfer gate reaching its latch node to the other branch's flying cap leaving
+* 10 % of VDD, on port nets only, so the figure also reads the extracted core
+let na_off = v(xdut.na) - v(xdut.nc)
+let nb_off = v(xdut.nb) - v(xdut.nd)
+meas tran t_na_off when na_off=$&tenth fall=1 from=$&t_start
+meas tran t_p2_up when v(xdut.p2)=$&tenth rise=1 from=$&t_start
+let t_half = t_start + 20n
+meas tran t_nb_off when nb_off=$&tenth fall=1 from=$&t_half
+meas tran t_p1_up when v(xdut.p1)=$&tenth rise=1 from=$&t_half
+let dead_time_ns = 1e9*min(t_p2_up - t_na_off, t_p1_up - t_nb_off)
+
+print vbb_mean_v vbb_ripple_mv efficiency_pct vbb_change_mv window_us pump_periods dead_time_ns
 .endc
 .end

@@ -3,10 +3,10 @@
 .subckt vbb_ecg IA IB Q1 Q2 NA NB NC ND VDD VSS
 
 * AUXILIARY CAPACITORS
-* 1 pF against about 50 fF on each latch node keeps the low level within 0.1 V of -VDD;
+* 0.5 pF against about 35 fF on each latch node keeps the low level within 0.1 V of -VDD;
 * the cap holds VDD across it, so only the node's own load is recharged each period
-xcac nc q1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcad nd q2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcac nc q1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcad nd q2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * PMOS LATCH
 * thin, n-wells on VSS: no terminal pair exceeds VDD; 2 um restores a node in the dead time
@@ -27,24 +27,5 @@ xmna na ia nc nc sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.68 as=0.68 pd=3.9
 xmsb midb ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcb nb nc midb vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.45 as=0.45 pd=2.9 ps=2.9
 xmnb nb ib nd nd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.68 as=0.68 pd=3.9 ps=3.9
-
-* ISOLATED P-WELLS
-* pull-down p-wells of 4 x 4 um in the pump's deep n-well on VDD, as linear
-* junction capacitance (the kit's parasitic well diode misbehaves in reverse bias)
-cpwc nc vdd 5f
-cpwd nd vdd 5f
-
-* WIRE LOADS
-* aux MIM bottom plates, about 7 fF for 500 um^2
-cbpc q1 vss 7f
-cbpd q2 vss 7f
-cwmida mida vss 1f
-cwmidb midb vss 1f
-cwnc nc vss 4f
-cwnd nd vss 4f
-cwna na vss 3f
-cwnb nb vss 3f
-cwia ia vss 2f
-cwib ib vss 2f
 
 .ends vbb_ecg

@@ -8,7 +8,8 @@ xctrl clk mode rstn dec pck cmpck ready vdd vss vbb_ctrl
 * PUMP PATH
 xdrv pck ia ib p1 p2 q1 q2 vdd vss vbb_clkdrv
 xecg ia ib q1 q2 na nb nc nd vdd vss vbb_ecg
-xpump p1 p2 na nb nc nd vbb vdd vss vbb_pump
+xpump p1 p2 na nb nc nd e f vbb vdd vss vbb_pump
+xwells e f nc nd vbb vdd vss vbb_wells
 
 * SENSE PATH
 xdiv vref vmid vbb vss vbb_div
