@@ -4,7 +4,7 @@ KIT_HD   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL_OUT  = build/rtl
 CTRL_PORTS = CLK,MODE,RSTN,DEC,PCK,CMPCK,READY,VDD,VSS
 
-.PHONY: all rtl rtl-test saves test signoff check
+.PHONY: all rtl rtl-test saves layout layout-png test signoff check
 
 all: rtl saves
 
@@ -41,6 +41,27 @@ build/saves/dut.spice: benches/dut.spice benches/gaincell_array.spice $(wildcard
 	mkdir -p build/saves
 	python3 tools/stress.py saves --netlist benches/dut.spice $(wildcard circuits/vbb_*.spice) > $@.tmp
 	mv $@.tmp $@
+
+# DRAWN CORE
+# Magic runs in the output folder, so its scratch files stay under build/
+MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_OUT = build/layout
+LAYOUT_CELLS = vbb_pump vbb_ecg
+
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_OUT)/%.gds)
+
+$(LAYOUT_OUT)/%.gds: layout/%.tcl
+	mkdir -p $(LAYOUT_OUT)
+	rm -f $@
+	cd $(LAYOUT_OUT) && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1
+	@! grep "^Error" $(LAYOUT_OUT)/$*.log
+	test -s $@
+
+layout-png: $(LAYOUT_CELLS:%=doc/img/%.png)
+
+doc/img/%.png: $(LAYOUT_OUT)/%.gds layout/gds_png.py
+	mkdir -p doc/img
+	$(PYTHON_EXE) layout/gds_png.py $< $@
 
 # TESTS AND SIGN-OFF
 test: rtl-test

@@ -1,0 +1,296 @@
+# SIZES
+set aux_w        16     ;# cap_mim_m3_1, Q1 to NC and Q2 to ND
+set switch_w     1      ;# pfet_01v8, thin pull-up switch
+set switch_l     0.15
+set cascode_w    1      ;# pfet_g5v0d10v5
+set cascode_l    0.5
+set pulldown_w   1.5    ;# nfet_g5v0d10v5 in its own p-well
+set pulldown_l   0.5
+set latch_w      2      ;# pfet_01v8, n-well on VSS
+set latch_l      0.15
+
+# KIT SPACINGS
+set plate_in     0.2    ;# bottom plate around the MIM, MIM around the top plate
+set plate_via    1.66   ;# bottom plate beyond the MIM on its via side
+set dnw_space    4.5    ;# deep n-well to an n-well on another net
+set dnw_margin   1.5    ;# p-well hole inside the deep n-well edge (1.03 at least)
+set mv_to_nwell  0.9    ;# thick-oxide tap to the n-well around its hole
+set column_x     2.8    ;# inverter A left of the axis, B mirrored
+
+# HELPERS
+proc um {value} {format %.3fum $value}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc ring {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# Diffusion ring with its contacts, local interconnect and metal 1
+proc tap_ring {diff contact x1 y1 x2 y2} {
+    ring $diff $x1 $y1 $x2 $y2 0.5
+    set a [expr {$x1 + 0.09}]; set b [expr {$y1 + 0.09}]
+    set c [expr {$x2 - 0.09}]; set d [expr {$y2 - 0.09}]
+    ring li $a $b $c $d 0.33
+    ring m1 $a $b $c $d 0.33
+    ring $contact [expr {$a + 0.08}] [expr {$b + 0.08}] [expr {$c - 0.08}] [expr {$d - 0.08}] 0.17
+    ring mcon [expr {$a + 0.08}] [expr {$b + 0.08}] [expr {$c - 0.08}] [expr {$d - 0.08}] 0.17
+}
+
+# Via stack centred at x y from metal `from` up to metal `to`
+proc stack {x y from to} {
+    set layers {li m1 m2 m3 m4}
+    set cuts {mcon via1 via2 via3}
+    for {set i $from} {$i <= $to} {incr i} {
+        set half [expr {$i >= 3 ? 0.3 : 0.2}]
+        rect [lindex $layers $i] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set i $from} {$i < $to} {incr i} {
+        set half [expr {$i >= 2 ? 0.16 : ($i == 0 ? 0.085 : 0.13)}]
+        rect [lindex $cuts $i] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+# One move only: a stop on top of an identical instance makes Magic drop it
+proc shift {name dx dy} {
+    select cell $name
+    lassign [box values] x1 y1
+    move to [um [expr {$x1 / 200.0 + $dx}]] [um [expr {$y1 / 200.0 + $dy}]]
+    select clear
+}
+
+# Kit device centred at x y; the generator places it by its lower left corner
+proc device {name kind x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$kind $name {*}$args
+    select top cell
+    edit
+    select cell $name
+    lassign [instance list abutment] x1 y1 x2 y2
+    shift $name [expr {$x - ($x1 + $x2) / 400.0}] [expr {$y - ($y1 + $y2) / 400.0}]
+}
+
+# MIM unit with its bottom plate's lower left corner at x y; flipped puts the
+# bottom-plate via strip on the left
+proc mim {name size x y flipped} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size nx 1 ny 1
+    select top cell
+    edit
+    select cell $name
+    if {$flipped} {sideways}
+    lassign [box values] x1 y1
+    shift $name [expr {$x - $x1 / 200.0}] [expr {$y - $y1 / 200.0}]
+}
+
+# Top plate of a unit whose bottom plate starts at x
+proc plate_x1 {size x flipped} {
+    global plate_in plate_via
+    expr {$x + ($flipped ? $plate_via : $plate_in) + $plate_in}
+}
+
+proc hwire {layer x1 x2 y {width 0.3}} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
+}
+
+# Metal 1 to metal 2 on a device's source or drain strip
+proc drop {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.3}] [expr {$x + 0.16}] [expr {$y + 0.3}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+drc off
+snap internal
+cellname rename (UNNAMED) vbb_ecg
+
+# GENERATOR GEOMETRY
+# strip and pad offsets of the kit's single-finger devices, from the centre
+set sd_switch [expr {$switch_l / 2.0 + 0.145}]
+set sd_thick  [expr {$cascode_l / 2.0 + 0.145}]
+set sd_latch  [expr {$latch_l / 2.0 + 0.145}]
+set switch_gate  [expr {$switch_w / 2.0 + 0.32}]
+set cascode_gate [expr {$cascode_w / 2.0 + 0.32}]
+set pulldown_gate [expr {$pulldown_w / 2.0 + 0.275}]
+set latch_gate   [expr {$latch_w / 2.0 + 0.32}]
+set switch_ring  [expr {$switch_l / 2.0 + 0.715}]
+set cascode_ring [expr {$cascode_l / 2.0 + 0.815}]
+set pulldown_ring [expr {$pulldown_l / 2.0 + 0.815}]
+set latch_ring   [expr {$latch_l / 2.0 + 0.715}]
+
+# VERTICAL PLAN
+# latch row, deep n-well with the pull-downs and cascodes, switch row
+set latch_y 0
+set latch_well [expr {$latch_w / 2.0 + 1.095}]
+set dnw_y1 [expr {$latch_y + $latch_well + $dnw_space}]
+set nwell_y1 [expr {$dnw_y1 - 0.4}]
+set hole_hx [expr {$pulldown_ring + 0.145 + $mv_to_nwell}]
+set hole_hy [expr {$pulldown_w / 2.0 + 0.965 + 0.145 + $mv_to_nwell}]
+set pulldown_y [expr {$dnw_y1 + $dnw_margin + $hole_hy}]
+set cascode_guard [expr {$cascode_w / 2.0 + 1.155}]
+set cascode_y [expr {$pulldown_y + $hole_hy + 0.4 + $cascode_guard}]
+set nwell_y2 [expr {$cascode_y + $cascode_guard + 1.2}]
+set dnw_y2 [expr {$nwell_y2 - 0.4}]
+set switch_well [expr {$switch_w / 2.0 + 1.095}]
+set switch_y [expr {$dnw_y2 + $dnw_space + $switch_well}]
+set dnw_x [expr {$column_x + $hole_hx + $dnw_margin}]
+set nwell_x [expr {$dnw_x + 0.4}]
+
+# crossings of NC and ND between the deep n-well and the latch
+set cross_d [expr {$latch_y + $latch_well + 1.2}]
+set cross_c [expr {$cross_d + 1.0}]
+set plate_y [expr {$cross_c + 1.2}]
+
+# WELLS
+rect nwell -$nwell_x $nwell_y1 $nwell_x $nwell_y2
+foreach side {-1 1} {
+    set c [expr {$side * $column_x}]
+    box [um [expr {$c - $hole_hx}]] [um [expr {$pulldown_y - $hole_hy}]] [um [expr {$c + $hole_hx}]] [um [expr {$pulldown_y + $hole_hy}]]
+    erase nwell
+}
+rect dnwell -$dnw_x $dnw_y1 $dnw_x $dnw_y2
+tap_ring mvnsubdiff mvnsc [expr {0.4 - $nwell_x}] [expr {$nwell_y1 + 0.4}] [expr {$nwell_x - 0.4}] [expr {$nwell_y2 - 0.4}]
+# switches share one thin n-well on VDD
+set switch_half [expr {$column_x + $switch_ring + 0.265}]
+rect nwell -$switch_half [expr {$switch_y - $switch_well}] $switch_half [expr {$switch_y + $switch_well}]
+
+# DEVICES
+set thin [list nf 1 guard 1 topc 1 botc 1]
+foreach side {-1 1} a {a b} {
+    set c [expr {$side * $column_x}]
+    device xms$a sky130_fd_pr__pfet_01v8 $c $switch_y w $switch_w l $switch_l {*}$thin
+    device xmc$a sky130_fd_pr__pfet_g5v0d10v5 $c $cascode_y w $cascode_w l $cascode_l {*}$thin
+    device xmn$a sky130_fd_pr__nfet_g5v0d10v5 $c $pulldown_y w $pulldown_w l $pulldown_l {*}$thin
+}
+device xmlc sky130_fd_pr__pfet_01v8 -$column_x $latch_y w $latch_w l $latch_l {*}$thin
+device xmld sky130_fd_pr__pfet_01v8 $column_x $latch_y w $latch_w l $latch_l {*}$thin
+
+# AUXILIARY CAPACITORS
+# bottom-plate via strips face outwards, away from the top-plate taps
+set aux_m3 [expr {$aux_w + $plate_in + $plate_via}]
+set aux_h [expr {$aux_w + 2 * $plate_in}]
+set aux_x [expr {$nwell_x + 1.0}]
+set aux_y [expr {$latch_y - $latch_well}]
+mim xcac $aux_w [expr {-$aux_x - $aux_m3}] $aux_y 1
+mim xcad $aux_w $aux_x $aux_y 0
+
+# VSS SUBSTRATE RING
+set cell_x [expr {$aux_x + $aux_m3 + 1.0}]
+set cell_y1 [expr {$aux_y - 1.2}]
+set cell_y2 [expr {$switch_y + $switch_well + 1.0}]
+tap_ring psubdiff psc -$cell_x $cell_y1 $cell_x $cell_y2
+
+# INVERTERS AND LATCH
+# A drives NA from VDD or NC, B is its mirror image; the outboard strip of each
+# device carries the switch node or the latch node, the inboard one NA, NB or a supply
+foreach side {-1 1} in {IA IB} out {NA NB} own {NC ND} other {ND NC} mid {mida midb} \
+        bottom {Q1 Q2} index {1 2} {
+    set c [expr {$side * $column_x}]
+    set x_local [expr {$c + $side * $sd_thick}]
+    set x_out   [expr {$c - $side * $sd_thick}]
+    set x_in    [expr {$c + $side * 1.6}]
+    set x_other [expr {$c + $side * 2.2}]
+
+    # input to the switch and pull-down gates
+    set y_top [expr {$switch_y + $switch_gate}]
+    set y_bottom [expr {$pulldown_y - $pulldown_gate}]
+    hwire m1 $c $x_in $y_top 0.23
+    hwire m1 $c $x_in $y_bottom 0.23
+    drop $x_in $y_top
+    drop $x_in $y_bottom
+    vwire m2 $x_in $y_top $y_bottom
+    pin $in metal2 [expr {$x_in - 0.15}] [expr {$y_top - 0.3}] [expr {$x_in + 0.15}] [expr {$y_top + 0.3}] $index
+
+    # switch node between the thin switch and the cascode
+    drop [expr {$c + $side * $sd_switch}] $switch_y
+    drop $x_local $cascode_y
+    vwire m2 $x_local $cascode_y $switch_y
+    box [um [expr {$x_local - 0.15}]] [um [expr {$cascode_y + 1}]] [um [expr {$x_local + 0.15}]] [um [expr {$cascode_y + 1.3}]]
+    label $mid c metal2
+
+    # output
+    drop $x_out $cascode_y
+    drop $x_out $pulldown_y
+    vwire m2 $x_out $cascode_y $pulldown_y
+    pin $out metal2 [expr {$x_out - 0.15}] [expr {$pulldown_y - 0.3}] [expr {$x_out + 0.15}] [expr {$pulldown_y + 0.3}] [expr {4 + $index}]
+
+    # own latch node: pull-down source and p-well, latch drain, top plate
+    set ring_x [expr {$c + $side * $pulldown_ring}]
+    set y_bar [expr {$pulldown_y - $pulldown_w / 2.0 + 0.15}]
+    hwire m1 $x_local [expr {$ring_x + $side * 0.115}] $y_bar
+    rect mcon [expr {$ring_x - 0.085}] [expr {$y_bar - 0.085}] [expr {$ring_x + 0.085}] [expr {$y_bar + 0.085}]
+    drop $x_local $pulldown_y
+    drop [expr {$c + $side * $sd_latch}] $latch_y
+    vwire m2 $x_local $pulldown_y $latch_y
+    stack $x_local $plate_y 2 4
+    set plate_edge [expr {$side * ($aux_x + $plate_in * 2)}]
+    hwire m4 $x_local [expr {$plate_edge + $side * 0.8}] $plate_y 0.8
+    pin $own metal2 [expr {$x_local - 0.15}] [expr {$latch_y + 0.5}] [expr {$x_local + 0.15}] [expr {$latch_y + 0.8}] [expr {6 + $index}]
+
+    # other latch node: cascode and latch gates
+    set y_cascode [expr {$cascode_y + $cascode_gate}]
+    set y_latch [expr {$latch_y + $latch_gate}]
+    hwire m1 $c $x_other $y_cascode 0.23
+    hwire m1 $c $x_other $y_latch 0.23
+    drop $x_other $y_cascode
+    drop $x_other $y_latch
+    vwire m2 $x_other $y_cascode $y_latch
+
+    # crossing to the other side's gates
+    set y_cross [expr {$side < 0 ? $cross_c : $cross_d}]
+    set x_far [expr {-$side * ($column_x + 2.2)}]
+    hwire m1 $x_local $x_far $y_cross
+    drop $x_local $y_cross
+    drop $x_far $y_cross
+
+    # VDD: switch source, switch and cascode n-well taps
+    set y_source [expr {$switch_y - $switch_w / 2.0 + 0.15}]
+    set switch_tap [expr {$c - $side * $switch_ring}]
+    hwire m1 [expr {$c - $side * $sd_switch + $side * 0.115}] 0 $y_source
+    rect mcon [expr {$switch_tap - 0.085}] [expr {$y_source - 0.085}] [expr {$switch_tap + 0.085}] [expr {$y_source + 0.085}]
+    set cascode_tap [expr {$c - $side * $cascode_ring}]
+    hwire m1 [expr {$cascode_tap + $side * 0.115}] 0 $cascode_y
+    rect mcon [expr {$cascode_tap - 0.085}] [expr {$cascode_y - 0.085}] [expr {$cascode_tap + 0.085}] [expr {$cascode_y + 0.085}]
+
+    # VSS: latch source and n-well tap
+    set y_source [expr {$latch_y - $latch_w / 2.0 + 0.15}]
+    set latch_tap [expr {$c - $side * $latch_ring}]
+    hwire m1 [expr {$c - $side * $sd_latch + $side * 0.115}] [expr {$latch_tap - $side * 0.115}] $y_source
+    rect mcon [expr {$latch_tap - 0.085}] [expr {$y_source - 0.085}] [expr {$latch_tap + 0.085}] [expr {$y_source + 0.085}]
+    vwire m1 $latch_tap $y_source [expr {$cell_y1 + 0.2}]
+
+    # unused lower gate pads of the thin devices, grown to the metal 1 minimum area
+    foreach y [list [expr {$switch_y - $switch_gate}] [expr {$latch_y - $latch_gate}]] {
+        rect m1 [expr {$c - 0.145}] [expr {$y - 0.265}] [expr {$c + 0.145}] [expr {$y + 0.115}]
+    }
+
+    # bottom plate
+    set bx [expr {$side < 0 ? -$aux_x - $aux_m3 / 2.0 : $aux_x + $aux_m3 / 2.0}]
+    pin $bottom metal3 [expr {$bx - 0.5}] $aux_y [expr {$bx + 0.5}] [expr {$aux_y + 0.15}] [expr {2 + $index}]
+}
+
+# SUPPLY PINS
+vwire m1 0 $cascode_y [expr {$switch_y - $switch_w / 2.0}] 0.4
+pin VDD metal1 -0.2 [expr {$switch_y - 1.5}] 0.2 [expr {$switch_y - 1.2}] 9
+pin VSS metal1 [expr {0.09 - $cell_x}] [expr {$cell_y1 + 0.09}] [expr {0.42 - $cell_x}] [expr {$cell_y1 + 0.42}] 10
+
+select top cell
+save vbb_ecg
+gds write vbb_ecg
+quit -noprompt

@@ -1,0 +1,266 @@
+# SIZES
+set flying_w     27.2   ;# cap_mim_m3_1, two units a branch
+set reservoir_w  28.8   ;# cap_mim_m3_1, twelve units
+set reservoir_cols 4
+set reservoir_rows 3
+set transfer_w   2.2    ;# nfet_g5v0d10v5
+set transfer_l   0.5
+set discharge_w  4.2    ;# pfet_01v8
+set discharge_l  0.15
+
+# KIT SPACINGS
+set cap_gap      1.2    ;# between unit bottom plates
+set plate_in     0.2    ;# bottom plate around the MIM, MIM around the top plate
+set plate_via    1.66   ;# bottom plate beyond the MIM on its via side
+set dnw_space    4.5    ;# deep n-well to an n-well on another net
+set ring_nwell   1.8    ;# n-well ring over the deep n-well edge
+set mv_to_nwell  0.9    ;# thick-oxide tap to a thin-oxide n-well
+set hv_split     0.2    ;# keeps the transfer sources' HV implants apart
+
+# HELPERS
+proc um {value} {format %.3fum $value}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc ring {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# Diffusion ring with its contacts, local interconnect and metal 1
+proc tap_ring {diff contact x1 y1 x2 y2} {
+    ring $diff $x1 $y1 $x2 $y2 0.5
+    set a [expr {$x1 + 0.09}]; set b [expr {$y1 + 0.09}]
+    set c [expr {$x2 - 0.09}]; set d [expr {$y2 - 0.09}]
+    ring li $a $b $c $d 0.33
+    ring m1 $a $b $c $d 0.33
+    ring $contact [expr {$a + 0.08}] [expr {$b + 0.08}] [expr {$c - 0.08}] [expr {$d - 0.08}] 0.17
+    ring mcon [expr {$a + 0.08}] [expr {$b + 0.08}] [expr {$c - 0.08}] [expr {$d - 0.08}] 0.17
+}
+
+# Via stack centred at x y from metal `from` up to metal `to`
+proc stack {x y from to} {
+    set layers {li m1 m2 m3 m4}
+    set cuts {mcon via1 via2 via3}
+    for {set i $from} {$i <= $to} {incr i} {
+        set half [expr {$i >= 3 ? 0.3 : 0.2}]
+        rect [lindex $layers $i] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set i $from} {$i < $to} {incr i} {
+        set half [expr {$i >= 2 ? 0.16 : ($i == 0 ? 0.085 : 0.13)}]
+        rect [lindex $cuts $i] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+# One move only: a stop on top of an identical instance makes Magic drop it
+proc shift {name dx dy} {
+    select cell $name
+    lassign [box values] x1 y1
+    move to [um [expr {$x1 / 200.0 + $dx}]] [um [expr {$y1 / 200.0 + $dy}]]
+    select clear
+}
+
+# Kit device centred at x y; the generator places it by its lower left corner
+proc device {name kind x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$kind $name {*}$args
+    select top cell
+    edit
+    select cell $name
+    lassign [instance list abutment] x1 y1 x2 y2
+    shift $name [expr {$x - ($x1 + $x2) / 400.0}] [expr {$y - ($y1 + $y2) / 400.0}]
+}
+
+# MIM unit with its bottom plate's lower left corner at x y; flipped puts the
+# bottom-plate via strip on the left
+proc mim {name size x y flipped} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size nx 1 ny 1
+    select top cell
+    edit
+    select cell $name
+    if {$flipped} {sideways}
+    lassign [box values] x1 y1
+    shift $name [expr {$x - $x1 / 200.0}] [expr {$y - $y1 / 200.0}]
+}
+
+# Top plate of a unit whose bottom plate starts at x
+proc plate_x1 {size x flipped} {
+    global plate_in plate_via
+    expr {$x + ($flipped ? $plate_via : $plate_in) + $plate_in}
+}
+
+drc off
+snap internal
+cellname rename (UNNAMED) vbb_pump
+
+set flying_m3 [expr {$flying_w + $plate_in + $plate_via}]
+set flying_h  [expr {$flying_w + 2 * $plate_in}]
+set res_m3    [expr {$reservoir_w + $plate_in + $plate_via}]
+set res_h     [expr {$reservoir_w + 2 * $plate_in}]
+
+# RESERVOIR
+# bottom plates merge into one VSS sheet; each column's top plates join on
+# metal 4 and the columns meet on the VBB bus above
+set res_width  [expr {$reservoir_cols * $res_m3 + ($reservoir_cols - 1) * $cap_gap}]
+set res_height [expr {$reservoir_rows * $res_h + ($reservoir_rows - 1) * $cap_gap}]
+set res_x0 [expr {-$res_width / 2.0}]
+for {set col 0} {$col < $reservoir_cols} {incr col} {
+    set flipped [expr {2 * $col < $reservoir_cols}]
+    set x [expr {$res_x0 + $col * ($res_m3 + $cap_gap)}]
+    for {set row 0} {$row < $reservoir_rows} {incr row} {
+        mim cr[expr {$col * $reservoir_rows + $row + 1}] $reservoir_w $x [expr {$row * ($res_h + $cap_gap)}] $flipped
+    }
+    set px [expr {[plate_x1 $reservoir_w $x $flipped] + ($reservoir_w - 2 * $plate_in) / 2.0}]
+    rect m4 [expr {$px - 1}] 1 [expr {$px + 1}] [expr {$res_height + 1.3}]
+}
+rect m3 $res_x0 0 [expr {-$res_x0}] $res_height
+set bus_y1 [expr {$res_height + 0.5}]
+set bus_y2 [expr {$bus_y1 + 0.8}]
+set px0 [expr {[plate_x1 $reservoir_w $res_x0 1] + ($reservoir_w - 2 * $plate_in) / 2.0}]
+rect m4 [expr {$px0 - 1}] $bus_y1 [expr {1 - $px0}] $bus_y2
+
+# FLYING CAPACITORS
+# E on the left, F mirrored on the right; the two units of a branch face each
+# other with plain edges so that their top plates join directly
+set fly_y0 [expr {$bus_y2 + 0.5}]
+set fly_y1 [expr {$fly_y0 + $flying_h}]
+set axis_gap 1.0
+foreach side {-1 1} branch {e f} {
+    set inner_x [expr {$side < 0 ? -$axis_gap - $flying_m3 : $axis_gap}]
+    set outer_x [expr {$side < 0 ? $inner_x - $cap_gap - $flying_m3 : $inner_x + $flying_m3 + $cap_gap}]
+    mim xc${branch}1 $flying_w $inner_x $fly_y0 [expr {$side > 0}]
+    mim xc${branch}2 $flying_w $outer_x $fly_y0 [expr {$side < 0}]
+
+    # bottom plates
+    set gx1 [expr {$side < 0 ? $inner_x - $cap_gap : $inner_x + $flying_m3}]
+    rect m3 $gx1 $fly_y0 [expr {$gx1 + $cap_gap}] $fly_y1
+    # top plates
+    rect m4 [expr {$gx1 - 0.7}] [expr {$fly_y0 + 0.6}] [expr {$gx1 + $cap_gap + 0.7}] [expr {$fly_y1 - 0.6}]
+}
+
+# VBB down the axis from the transfer sources to the bus
+set dev_y0 [expr {$fly_y1 + 1.6}]
+set vbb_stack_y [expr {$fly_y1 + 1.7}]
+rect m4 -0.4 $bus_y1 0.4 $vbb_stack_y
+stack 0 $vbb_stack_y 2 4
+
+# TRANSFER PAIR
+# one isolated p-well on VBB in the deep n-well, guard rings shared on the axis
+set tr_ring [expr {$transfer_w / 2.0 + 0.965}]   ;# guard ring centre line
+set tr_half [expr {$transfer_l / 2.0 + 0.815 + $hv_split}]
+set well_in [expr {$tr_ring + 0.145 + $mv_to_nwell}]
+set ring_half_y [expr {$well_in + $ring_nwell}]
+set ring_half_x [expr {2 * $tr_half - $hv_split + 0.145 + $mv_to_nwell + $ring_nwell}]
+set y [expr {$dev_y0 + $ring_half_y}]
+set params [list w $transfer_w l $transfer_l nf 1 guard 1 topc 1 botc 1]
+device xmte sky130_fd_pr__nfet_g5v0d10v5 -$tr_half $y {*}$params
+device xmtf sky130_fd_pr__nfet_g5v0d10v5 $tr_half $y {*}$params
+
+set sd [expr {$transfer_l / 2.0 + 0.145}]
+set gate_y [expr {$y + $transfer_w / 2.0 + 0.275}]
+# sources and the shared tap on VBB
+rect m1 [expr {-$tr_half + $sd - 0.115}] [expr {$y - $transfer_w / 2.0}] [expr {$tr_half - $sd + 0.115}] [expr {$y - $transfer_w / 2.0 + 0.3}]
+rect mvpsubdiff -$hv_split [expr {$y - $tr_ring - 0.145}] $hv_split [expr {$y + $tr_ring + 0.145}]
+rect li [expr {-$hv_split - 0.085}] [expr {$y - $tr_ring - 0.085}] [expr {$hv_split + 0.085}] [expr {$y + $tr_ring + 0.085}]
+rect mcon -0.085 [expr {$y - $transfer_w / 2.0 + 0.065}] 0.085 [expr {$y - $transfer_w / 2.0 + 0.235}]
+rect m2 -0.2 [expr {$vbb_stack_y - 0.2}] 0.2 [expr {$y - $transfer_w / 2.0 + 0.35}]
+stack 0 [expr {$y - $transfer_w / 2.0 + 0.15}] 1 2
+
+# n-well ring on VDD and the deep n-well
+set nx1 [expr {-$ring_half_x}]; set nx2 $ring_half_x
+set ny1 [expr {$y - $ring_half_y}]; set ny2 [expr {$y + $ring_half_y}]
+ring nwell $nx1 $ny1 $nx2 $ny2 $ring_nwell
+rect dnwell [expr {$nx1 + 0.4}] [expr {$ny1 + 0.4}] [expr {$nx2 - 0.4}] [expr {$ny2 - 0.4}]
+set inset [expr {($ring_nwell - 0.5) / 2.0}]
+tap_ring nsubdiff nsc [expr {$nx1 + $inset}] [expr {$ny1 + $inset}] [expr {$nx2 - $inset}] [expr {$ny2 - $inset}]
+
+# DISCHARGE PMOS
+# n-well on VSS, outside the deep n-well at its spacing
+set dis_ring_x [expr {$discharge_l / 2.0 + 0.715}]
+set dis_well_x [expr {$dis_ring_x + 0.265}]
+set dis_x [expr {$nx2 - 0.4 + $dnw_space + $dis_well_x}]
+set dis_sd [expr {$discharge_l / 2.0 + 0.145}]
+set dis_gate_y [expr {$y + $discharge_w / 2.0 + 0.32}]
+set dis_ring_y [expr {$discharge_w / 2.0 + 0.83}]
+device xmde sky130_fd_pr__pfet_01v8 -$dis_x $y w $discharge_w l $discharge_l nf 1 guard 1 topc 1 botc 1
+device xmdf sky130_fd_pr__pfet_01v8 $dis_x $y w $discharge_w l $discharge_l nf 1 guard 1 topc 1 botc 1
+
+# VSS SUBSTRATE RING
+set cell_x [expr {max(-$res_x0, $dis_x + $dis_well_x) + 1.0}]
+set cell_y1 -1.5
+set cell_y2 [expr {max($ny2, $y + $dis_ring_y + 0.4) + 1.2}]
+tap_ring psubdiff psc -$cell_x $cell_y1 $cell_x $cell_y2
+# reservoir bottom plates down to the ring
+rect m3 [expr {$res_x0 + 1}] [expr {$cell_y1 + 0.07}] [expr {-$res_x0 - 1}] 0.5
+rect m2 [expr {$res_x0 + 1}] [expr {$cell_y1 + 0.08}] [expr {-$res_x0 - 1}] [expr {$cell_y1 + 0.44}]
+rect via1 [expr {$res_x0 + 1.2}] [expr {$cell_y1 + 0.12}] [expr {-$res_x0 - 1.2}] [expr {$cell_y1 + 0.38}]
+rect via2 [expr {$res_x0 + 1.2}] [expr {$cell_y1 + 0.12}] [expr {-$res_x0 - 1.2}] [expr {$cell_y1 + 0.40}]
+
+# BRANCHES
+# left is E, right is F; each side is the mirror image of the other
+foreach side {-1 1} node {E F} gate_t {NB NA} gate_d {ND NC} bottom {P1 P2} {
+    set xt [expr {$side * $tr_half}]
+    set xd [expr {$side * $dis_x}]
+
+    # pump node: transfer drain, discharge drain, top plates
+    set t_drain [expr {$xt + $side * $sd}]
+    set d_drain [expr {$xd - $side * $dis_sd}]
+    rect m1 [expr {$t_drain - 0.16}] [expr {$y - 0.3}] [expr {$t_drain + 0.16}] [expr {$y + 0.3}]
+    rect m1 [expr {$d_drain - 0.16}] [expr {$y - 0.3}] [expr {$d_drain + 0.16}] [expr {$y + 0.3}]
+    rect via1 [expr {$t_drain - 0.13}] [expr {$y - 0.13}] [expr {$t_drain + 0.13}] [expr {$y + 0.13}]
+    rect via1 [expr {$d_drain - 0.13}] [expr {$y - 0.13}] [expr {$d_drain + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {min($t_drain, $d_drain) - 0.2}] [expr {$y - 0.2}] [expr {max($t_drain, $d_drain) + 0.2}] [expr {$y + 0.2}]
+    set xe [expr {$side * ($nx2 - 0.4 + $dnw_space / 2.0)}]
+    set e_stack_y [expr {$fly_y1 + 1.7}]
+    rect m2 [expr {$xe - 0.2}] $e_stack_y [expr {$xe + 0.2}] $y
+    stack $xe $e_stack_y 2 4
+    rect m4 [expr {$xe - 0.4}] [expr {$fly_y1 - 1.5}] [expr {$xe + 0.4}] $e_stack_y
+    pin $node metal2 [expr {$xe - 0.2}] [expr {$y - 0.2}] [expr {$xe + 0.2}] [expr {$y + 0.2}] [expr {$side < 0 ? 7 : 8}]
+
+    # transfer gate up to the top edge
+    rect m1 [expr {$xt - 0.23}] $gate_y [expr {$xt + 0.23}] [expr {$y + $tr_ring + 0.6}]
+    stack $xt [expr {$y + $tr_ring + 0.4}] 1 2
+    rect m2 [expr {$xt - 0.2}] [expr {$y + $tr_ring + 0.4}] [expr {$xt + 0.2}] $cell_y2
+    pin $gate_t metal2 [expr {$xt - 0.2}] [expr {$cell_y2 - 0.4}] [expr {$xt + 0.2}] $cell_y2 [expr {$side < 0 ? 4 : 3}]
+
+    # discharge gate up to the top edge
+    rect m1 [expr {$xd - 0.145}] $dis_gate_y [expr {$xd + 0.145}] [expr {$y + $dis_ring_y - 0.3}]
+    stack $xd [expr {$y + $dis_ring_y - 0.45}] 1 2
+    rect m2 [expr {$xd - 0.2}] [expr {$y + $dis_ring_y - 0.45}] [expr {$xd + 0.2}] $cell_y2
+    pin $gate_d metal2 [expr {$xd - 0.2}] [expr {$cell_y2 - 0.4}] [expr {$xd + 0.2}] $cell_y2 [expr {$side < 0 ? 6 : 5}]
+
+    rect m1 [expr {$xd - 0.145}] [expr {2 * $y - $dis_gate_y - 0.235}] [expr {$xd + 0.145}] [expr {2 * $y - $dis_gate_y + 0.115}]
+
+    # discharge source and n-well tap to VSS
+    set d_source [expr {$xd + $side * $dis_sd}]
+    set d_ring [expr {$xd + $side * $dis_ring_x}]
+    rect m1 [expr {min($d_source, $d_ring) - 0.115}] [expr {$y - $discharge_w / 2.0}] [expr {max($d_source, $d_ring) + 0.115}] [expr {$y - $discharge_w / 2.0 + 0.3}]
+    rect m1 [expr {$d_ring - 0.115}] [expr {$y - $discharge_w / 2.0}] [expr {$d_ring + 0.115}] [expr {$cell_y2 - 0.2}]
+    rect mcon [expr {$d_ring - 0.085}] [expr {$y - $discharge_w / 2.0 + 0.065}] [expr {$d_ring + 0.085}] [expr {$y + $discharge_w / 2.0}]
+
+    # bottom plates
+    set gx [expr {$side < 0 ? -$axis_gap - $flying_m3 - $cap_gap / 2.0 : $axis_gap + $flying_m3 + $cap_gap / 2.0}]
+    pin $bottom metal3 [expr {$gx - 0.3}] [expr {$fly_y0 + 1}] [expr {$gx + 0.3}] [expr {$fly_y0 + 2}] [expr {$side < 0 ? 1 : 2}]
+}
+
+# SUPPLY AND WELL PINS
+pin VBB metal4 -0.4 $bus_y1 0.4 $bus_y2 9
+pin VDD metal1 [expr {$nx1 + $inset + 0.09}] [expr {$ny2 - $inset - 0.41}] [expr {$nx1 + $inset + 0.41}] [expr {$ny2 - $inset - 0.09}] 10
+pin VSS metal1 [expr {-$cell_x + 0.09}] [expr {$cell_y1 + 0.09}] [expr {-$cell_x + 0.41}] [expr {$cell_y1 + 0.41}] 11
+
+select top cell
+save vbb_pump
+gds write vbb_pump
+quit -noprompt
