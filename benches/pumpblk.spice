@@ -25,6 +25,8 @@ xecg ia ib q1 q2 na nb nc nd vdd vss vbb_ecg
 xpump p1 p2 na nb nc nd e f vbb vdd vss vbb_pump
 xwells e f nc nd vbb vdd vss vbb_wells
 .include circuits/vbb_wells.spice
+* A configuration that lists the driver as a cell supplies it and drops this copy
+.include circuits/vbb_clkdrv.spice
 
 .ic v(vbb)=-0.7
 
