@@ -30,9 +30,10 @@ def main():
         if info is not None and (info.layer, info.datatype) in hidden:
             props.visible = False
 
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
     height = int(args.width * box.height() / box.width())
+    view.resize(args.width, height)
+    view.zoom_box(box)
     view.save_image(args.png, args.width, height)
 
 

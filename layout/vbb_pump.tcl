@@ -132,11 +132,13 @@ set px0 [expr {[plate_x1 $reservoir_w $res_x0 1] + ($reservoir_w - 2 * $plate_in
 rect m4 [expr {$px0 - 1}] $bus_y1 [expr {1 - $px0}] $bus_y2
 
 # FLYING CAPACITORS
-# E on the left, F mirrored on the right; the two units of a branch face each
-# other with plain edges so that their top plates join directly
-set fly_y0 [expr {$bus_y2 + 0.5}]
+# E on the left, F mirrored on the right. The two units of a branch face each
+# other with plain edges, so their top plates join directly. The VBB bus and the
+# axis strip keep clear of the plates, because every fF from P1 or E to VBB is
+# switched each period.
+set fly_y0 [expr {$bus_y2 + 1.5}]
 set fly_y1 [expr {$fly_y0 + $flying_h}]
-set axis_gap 1.0
+set axis_gap 2.4
 foreach side {-1 1} branch {e f} {
     set inner_x [expr {$side < 0 ? -$axis_gap - $flying_m3 : $axis_gap}]
     set outer_x [expr {$side < 0 ? $inner_x - $cap_gap - $flying_m3 : $inner_x + $flying_m3 + $cap_gap}]
