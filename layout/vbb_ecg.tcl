@@ -16,6 +16,7 @@ set dnw_space    4.5    ;# deep n-well to an n-well on another net
 set dnw_margin   1.5    ;# p-well hole inside the deep n-well edge (1.03 at least)
 set mv_to_nwell  0.9    ;# thick-oxide tap to the n-well around its hole
 set column_x     2.8    ;# inverter A left of the axis, B mirrored
+set nwell_space  1.27   ;# between n-wells on different nets
 
 # HELPERS
 proc um {value} {format %.3fum $value}
@@ -134,28 +135,31 @@ set cascode_ring [expr {$cascode_l / 2.0 + 0.815}]
 set pulldown_ring [expr {$pulldown_l / 2.0 + 0.815}]
 set latch_ring   [expr {$latch_l / 2.0 + 0.715}]
 
-# VERTICAL PLAN
-# latch row, deep n-well with the pull-downs and cascodes, switch row
-set latch_y 0
+# PLAN
+# thin row (switches on VDD inside, latch on VSS outside), then the deep n-well
+# with the cascodes below the pull-downs
+set row_y 0
+set switch_well [expr {$switch_w / 2.0 + 1.095}]
 set latch_well [expr {$latch_w / 2.0 + 1.095}]
-set dnw_y1 [expr {$latch_y + $latch_well + $dnw_space}]
+set row_well [expr {max($switch_well, $latch_well)}]
+set switch_half [expr {$column_x + $switch_ring + 0.265}]
+set latch_x [expr {$switch_half + $nwell_space + $latch_ring + 0.265 + 0.03}]
+set dnw_y1 [expr {$row_y + $row_well + $dnw_space}]
 set nwell_y1 [expr {$dnw_y1 - 0.4}]
+set cascode_guard [expr {$cascode_w / 2.0 + 1.155}]
+set cascode_y [expr {$nwell_y1 + 1.2 + $cascode_guard}]
 set hole_hx [expr {$pulldown_ring + 0.145 + $mv_to_nwell}]
 set hole_hy [expr {$pulldown_w / 2.0 + 0.965 + 0.145 + $mv_to_nwell}]
-set pulldown_y [expr {$dnw_y1 + $dnw_margin + $hole_hy}]
-set cascode_guard [expr {$cascode_w / 2.0 + 1.155}]
-set cascode_y [expr {$pulldown_y + $hole_hy + 0.4 + $cascode_guard}]
-set nwell_y2 [expr {$cascode_y + $cascode_guard + 1.2}]
-set dnw_y2 [expr {$nwell_y2 - 0.4}]
-set switch_well [expr {$switch_w / 2.0 + 1.095}]
-set switch_y [expr {$dnw_y2 + $dnw_space + $switch_well}]
+set pulldown_y [expr {$cascode_y + $cascode_guard + 0.4 + $hole_hy}]
+set dnw_y2 [expr {$pulldown_y + $hole_hy + $dnw_margin}]
+set nwell_y2 [expr {$dnw_y2 + 0.4}]
 set dnw_x [expr {$column_x + $hole_hx + $dnw_margin}]
 set nwell_x [expr {$dnw_x + 0.4}]
 
-# crossings of NC and ND between the deep n-well and the latch
-set cross_d [expr {$latch_y + $latch_well + 1.2}]
+# crossings of NC and ND and the top-plate taps, between the thin row and the deep n-well
+set cross_d [expr {$row_y + $row_well + 1.2}]
 set cross_c [expr {$cross_d + 1.0}]
-set plate_y [expr {$cross_c + 1.2}]
+set plate_y [expr {$cross_c + 1.0}]
 
 # WELLS
 rect nwell -$nwell_x $nwell_y1 $nwell_x $nwell_y2
@@ -166,62 +170,59 @@ foreach side {-1 1} {
 }
 rect dnwell -$dnw_x $dnw_y1 $dnw_x $dnw_y2
 tap_ring mvnsubdiff mvnsc [expr {0.4 - $nwell_x}] [expr {$nwell_y1 + 0.4}] [expr {$nwell_x - 0.4}] [expr {$nwell_y2 - 0.4}]
-# switches share one thin n-well on VDD
-set switch_half [expr {$column_x + $switch_ring + 0.265}]
-rect nwell -$switch_half [expr {$switch_y - $switch_well}] $switch_half [expr {$switch_y + $switch_well}]
+rect nwell -$switch_half [expr {$row_y - $switch_well}] $switch_half [expr {$row_y + $switch_well}]
 
 # DEVICES
 set thin [list nf 1 guard 1 topc 1 botc 1]
-foreach side {-1 1} a {a b} {
+foreach side {-1 1} a {a b} latch {xmlc xmld} {
     set c [expr {$side * $column_x}]
-    device xms$a sky130_fd_pr__pfet_01v8 $c $switch_y w $switch_w l $switch_l {*}$thin
+    device xms$a sky130_fd_pr__pfet_01v8 $c $row_y w $switch_w l $switch_l {*}$thin
     device xmc$a sky130_fd_pr__pfet_g5v0d10v5 $c $cascode_y w $cascode_w l $cascode_l {*}$thin
     device xmn$a sky130_fd_pr__nfet_g5v0d10v5 $c $pulldown_y w $pulldown_w l $pulldown_l {*}$thin
+    device $latch sky130_fd_pr__pfet_01v8 [expr {$side * $latch_x}] $row_y w $latch_w l $latch_l {*}$thin
 }
-device xmlc sky130_fd_pr__pfet_01v8 -$column_x $latch_y w $latch_w l $latch_l {*}$thin
-device xmld sky130_fd_pr__pfet_01v8 $column_x $latch_y w $latch_w l $latch_l {*}$thin
 
 # AUXILIARY CAPACITORS
 # bottom-plate via strips face outwards, away from the top-plate taps
 set aux_m3 [expr {$aux_w + $plate_in + $plate_via}]
-set aux_h [expr {$aux_w + 2 * $plate_in}]
-set aux_x [expr {$nwell_x + 1.0}]
-set aux_y [expr {$latch_y - $latch_well}]
+set aux_x [expr {max($nwell_x, $latch_x + $latch_ring + 0.265) + 0.5}]
+set aux_y [expr {$row_y - $row_well}]
 mim xcac $aux_w [expr {-$aux_x - $aux_m3}] $aux_y 1
 mim xcad $aux_w $aux_x $aux_y 0
 
 # VSS SUBSTRATE RING
 set cell_x [expr {$aux_x + $aux_m3 + 1.0}]
 set cell_y1 [expr {$aux_y - 1.2}]
-set cell_y2 [expr {$switch_y + $switch_well + 1.0}]
+set cell_y2 [expr {max($nwell_y2, $aux_y + $aux_w + 2 * $plate_in) + 1.0}]
 tap_ring psubdiff psc -$cell_x $cell_y1 $cell_x $cell_y2
 
 # INVERTERS AND LATCH
-# A drives NA from VDD or NC, B is its mirror image; the outboard strip of each
-# device carries the switch node or the latch node, the inboard one NA, NB or a supply
-foreach side {-1 1} in {IA IB} out {NA NB} own {NC ND} other {ND NC} mid {mida midb} \
-        bottom {Q1 Q2} index {1 2} {
+# A drives NA from VDD or NC, B is its mirror image. Vertical lines on metal 2,
+# from the axis outwards: output, switch node, own latch node, input, other latch node.
+foreach side {-1 1} in {IA IB} out {NA NB} own {NC ND} mid {mida midb} bottom {Q1 Q2} index {1 2} {
     set c [expr {$side * $column_x}]
-    set x_local [expr {$c + $side * $sd_thick}]
     set x_out   [expr {$c - $side * $sd_thick}]
-    set x_in    [expr {$c + $side * 1.6}]
-    set x_other [expr {$c + $side * 2.2}]
+    set x_mid   [expr {$c + $side * $sd_thick}]
+    set x_own   [expr {$c + $side * 1.45}]
+    set x_in    [expr {$c + $side * 2.2}]
+    set x_other [expr {$c + $side * 2.75}]
+    set x_latch [expr {$side * $latch_x}]
 
     # input to the switch and pull-down gates
-    set y_top [expr {$switch_y + $switch_gate}]
-    set y_bottom [expr {$pulldown_y - $pulldown_gate}]
-    hwire m1 $c $x_in $y_top 0.23
-    hwire m1 $c $x_in $y_bottom 0.23
-    drop $x_in $y_top
-    drop $x_in $y_bottom
-    vwire m2 $x_in $y_top $y_bottom
-    pin $in metal2 [expr {$x_in - 0.15}] [expr {$y_top - 0.3}] [expr {$x_in + 0.15}] [expr {$y_top + 0.3}] $index
+    set y_switch [expr {$row_y + $switch_gate}]
+    set y_pulldown [expr {$pulldown_y + $pulldown_gate}]
+    hwire m1 $c $x_in $y_switch 0.23
+    hwire m1 $c $x_in $y_pulldown 0.23
+    drop $x_in $y_switch
+    drop $x_in $y_pulldown
+    vwire m2 $x_in $y_switch $y_pulldown
+    pin $in metal2 [expr {$x_in - 0.15}] [expr {$plate_y + 0.5}] [expr {$x_in + 0.15}] [expr {$plate_y + 0.8}] $index
 
     # switch node between the thin switch and the cascode
-    drop [expr {$c + $side * $sd_switch}] $switch_y
-    drop $x_local $cascode_y
-    vwire m2 $x_local $cascode_y $switch_y
-    box [um [expr {$x_local - 0.15}]] [um [expr {$cascode_y + 1}]] [um [expr {$x_local + 0.15}]] [um [expr {$cascode_y + 1.3}]]
+    drop [expr {$c + $side * $sd_switch}] $row_y
+    drop $x_mid $cascode_y
+    vwire m2 $x_mid $row_y $cascode_y
+    box [um [expr {$x_mid - 0.15}]] [um [expr {$plate_y + 0.5}]] [um [expr {$x_mid + 0.15}]] [um [expr {$plate_y + 0.8}]]
     label $mid c metal2
 
     # output
@@ -233,34 +234,36 @@ foreach side {-1 1} in {IA IB} out {NA NB} own {NC ND} other {ND NC} mid {mida m
     # own latch node: pull-down source and p-well, latch drain, top plate
     set ring_x [expr {$c + $side * $pulldown_ring}]
     set y_bar [expr {$pulldown_y - $pulldown_w / 2.0 + 0.15}]
-    hwire m1 $x_local [expr {$ring_x + $side * 0.115}] $y_bar
+    hwire m1 $x_mid $x_own $y_bar
     rect mcon [expr {$ring_x - 0.085}] [expr {$y_bar - 0.085}] [expr {$ring_x + 0.085}] [expr {$y_bar + 0.085}]
-    drop $x_local $pulldown_y
-    drop [expr {$c + $side * $sd_latch}] $latch_y
-    vwire m2 $x_local $pulldown_y $latch_y
-    stack $x_local $plate_y 2 4
+    drop $x_own $y_bar
+    set x_drain [expr {$x_latch - $side * $sd_latch}]
+    drop $x_drain $row_y
+    vwire m2 $x_own $y_bar $row_y
+    hwire m2 $x_own $x_drain $row_y
+    stack $x_own $plate_y 2 4
     set plate_edge [expr {$side * ($aux_x + $plate_in * 2)}]
-    hwire m4 $x_local [expr {$plate_edge + $side * 0.8}] $plate_y 0.8
-    pin $own metal2 [expr {$x_local - 0.15}] [expr {$latch_y + 0.5}] [expr {$x_local + 0.15}] [expr {$latch_y + 0.8}] [expr {6 + $index}]
+    hwire m4 $x_own [expr {$plate_edge + $side * 0.8}] $plate_y 0.8
+    pin $own metal2 [expr {$x_own - 0.15}] [expr {$cascode_y - 0.3}] [expr {$x_own + 0.15}] [expr {$cascode_y + 0.3}] [expr {6 + $index}]
 
     # other latch node: cascode and latch gates
-    set y_cascode [expr {$cascode_y + $cascode_gate}]
-    set y_latch [expr {$latch_y + $latch_gate}]
+    set y_cascode [expr {$cascode_y - $cascode_gate}]
+    set y_latch [expr {$row_y + $latch_gate}]
     hwire m1 $c $x_other $y_cascode 0.23
-    hwire m1 $c $x_other $y_latch 0.23
+    hwire m1 $x_latch $x_other $y_latch 0.23
     drop $x_other $y_cascode
     drop $x_other $y_latch
     vwire m2 $x_other $y_cascode $y_latch
 
-    # crossing to the other side's gates
+    # crossing to the other side's gates, on metal 3 over the VDD axis
     set y_cross [expr {$side < 0 ? $cross_c : $cross_d}]
-    set x_far [expr {-$side * ($column_x + 2.2)}]
-    hwire m1 $x_local $x_far $y_cross
-    drop $x_local $y_cross
-    drop $x_far $y_cross
+    set x_far [expr {-$side * ($column_x + 2.75)}]
+    stack $x_own $y_cross 2 3
+    stack $x_far $y_cross 2 3
+    hwire m3 $x_own $x_far $y_cross
 
     # VDD: switch source, switch and cascode n-well taps
-    set y_source [expr {$switch_y - $switch_w / 2.0 + 0.15}]
+    set y_source [expr {$row_y - $switch_w / 2.0 + 0.15}]
     set switch_tap [expr {$c - $side * $switch_ring}]
     hwire m1 [expr {$c - $side * $sd_switch + $side * 0.115}] 0 $y_source
     rect mcon [expr {$switch_tap - 0.085}] [expr {$y_source - 0.085}] [expr {$switch_tap + 0.085}] [expr {$y_source + 0.085}]
@@ -269,15 +272,16 @@ foreach side {-1 1} in {IA IB} out {NA NB} own {NC ND} other {ND NC} mid {mida m
     rect mcon [expr {$cascode_tap - 0.085}] [expr {$cascode_y - 0.085}] [expr {$cascode_tap + 0.085}] [expr {$cascode_y + 0.085}]
 
     # VSS: latch source and n-well tap
-    set y_source [expr {$latch_y - $latch_w / 2.0 + 0.15}]
-    set latch_tap [expr {$c - $side * $latch_ring}]
-    hwire m1 [expr {$c - $side * $sd_latch + $side * 0.115}] [expr {$latch_tap - $side * 0.115}] $y_source
+    set y_source [expr {$row_y - $latch_w / 2.0 + 0.15}]
+    set latch_tap [expr {$x_latch + $side * $latch_ring}]
+    hwire m1 [expr {$x_latch + $side * $sd_latch - $side * 0.115}] [expr {$latch_tap + $side * 0.115}] $y_source
     rect mcon [expr {$latch_tap - 0.085}] [expr {$y_source - 0.085}] [expr {$latch_tap + 0.085}] [expr {$y_source + 0.085}]
     vwire m1 $latch_tap $y_source [expr {$cell_y1 + 0.2}]
 
     # unused lower gate pads of the thin devices, grown to the metal 1 minimum area
-    foreach y [list [expr {$switch_y - $switch_gate}] [expr {$latch_y - $latch_gate}]] {
-        rect m1 [expr {$c - 0.145}] [expr {$y - 0.265}] [expr {$c + 0.145}] [expr {$y + 0.115}]
+    foreach x [list $c $x_latch] gate [list $switch_gate $latch_gate] {
+        set y [expr {$row_y - $gate}]
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.265}] [expr {$x + 0.145}] [expr {$y + 0.115}]
     }
 
     # bottom plate
@@ -286,8 +290,8 @@ foreach side {-1 1} in {IA IB} out {NA NB} own {NC ND} other {ND NC} mid {mida m
 }
 
 # SUPPLY PINS
-vwire m1 0 $cascode_y [expr {$switch_y - $switch_w / 2.0}] 0.4
-pin VDD metal1 -0.2 [expr {$switch_y - 1.5}] 0.2 [expr {$switch_y - 1.2}] 9
+vwire m1 0 [expr {$row_y - $switch_w / 2.0}] $cascode_y 0.4
+pin VDD metal1 -0.2 [expr {$cross_c - 0.15}] 0.2 [expr {$cross_c + 0.15}] 9
 pin VSS metal1 [expr {0.09 - $cell_x}] [expr {$cell_y1 + 0.09}] [expr {0.42 - $cell_x}] [expr {$cell_y1 + 0.42}] 10
 
 select top cell

@@ -9,7 +9,7 @@ set discharge_w  4.2    ;# pfet_01v8
 set discharge_l  0.15
 
 # KIT SPACINGS
-set cap_gap      1.2    ;# between unit bottom plates
+set plate_gap    0.44   ;# plain bottom-plate edges facing, 0.84 between MIMs
 set plate_in     0.2    ;# bottom plate around the MIM, MIM around the top plate
 set plate_via    1.66   ;# bottom plate beyond the MIM on its via side
 set dnw_space    4.5    ;# deep n-well to an n-well on another net
@@ -111,16 +111,17 @@ set res_m3    [expr {$reservoir_w + $plate_in + $plate_via}]
 set res_h     [expr {$reservoir_w + 2 * $plate_in}]
 
 # RESERVOIR
-# bottom plates merge into one VSS sheet; each column's top plates join on
-# metal 4 and the columns meet on the VBB bus above
-set res_width  [expr {$reservoir_cols * $res_m3 + ($reservoir_cols - 1) * $cap_gap}]
-set res_height [expr {$reservoir_rows * $res_h + ($reservoir_rows - 1) * $cap_gap}]
+# Bottom plates merge into one VSS sheet, each column's top plates join on
+# metal 4 and the columns meet on the VBB bus above. The via strips face a plain
+# edge and abut it, and only the two columns on the axis keep a gap.
+set res_width  [expr {$reservoir_cols * $res_m3 + $plate_gap}]
+set res_height [expr {$reservoir_rows * $res_h + ($reservoir_rows - 1) * $plate_gap}]
 set res_x0 [expr {-$res_width / 2.0}]
 for {set col 0} {$col < $reservoir_cols} {incr col} {
     set flipped [expr {2 * $col < $reservoir_cols}]
-    set x [expr {$res_x0 + $col * ($res_m3 + $cap_gap)}]
+    set x [expr {$res_x0 + $col * $res_m3 + ($flipped ? 0 : $plate_gap)}]
     for {set row 0} {$row < $reservoir_rows} {incr row} {
-        mim cr[expr {$col * $reservoir_rows + $row + 1}] $reservoir_w $x [expr {$row * ($res_h + $cap_gap)}] $flipped
+        mim cr[expr {$col * $reservoir_rows + $row + 1}] $reservoir_w $x [expr {$row * ($res_h + $plate_gap)}] $flipped
     }
     set px [expr {[plate_x1 $reservoir_w $x $flipped] + ($reservoir_w - 2 * $plate_in) / 2.0}]
     rect m4 [expr {$px - 1}] 1 [expr {$px + 1}] [expr {$res_height + 1.3}]
@@ -141,15 +142,15 @@ set fly_y1 [expr {$fly_y0 + $flying_h}]
 set axis_gap 2.4
 foreach side {-1 1} branch {e f} {
     set inner_x [expr {$side < 0 ? -$axis_gap - $flying_m3 : $axis_gap}]
-    set outer_x [expr {$side < 0 ? $inner_x - $cap_gap - $flying_m3 : $inner_x + $flying_m3 + $cap_gap}]
+    set outer_x [expr {$side < 0 ? $inner_x - $plate_gap - $flying_m3 : $inner_x + $flying_m3 + $plate_gap}]
     mim xc${branch}1 $flying_w $inner_x $fly_y0 [expr {$side > 0}]
     mim xc${branch}2 $flying_w $outer_x $fly_y0 [expr {$side < 0}]
 
     # bottom plates
-    set gx1 [expr {$side < 0 ? $inner_x - $cap_gap : $inner_x + $flying_m3}]
-    rect m3 $gx1 $fly_y0 [expr {$gx1 + $cap_gap}] $fly_y1
+    set gx1 [expr {$side < 0 ? $inner_x - $plate_gap : $inner_x + $flying_m3}]
+    rect m3 $gx1 $fly_y0 [expr {$gx1 + $plate_gap}] $fly_y1
     # top plates
-    rect m4 [expr {$gx1 - 0.7}] [expr {$fly_y0 + 0.6}] [expr {$gx1 + $cap_gap + 0.7}] [expr {$fly_y1 - 0.6}]
+    rect m4 [expr {$gx1 - 0.7}] [expr {$fly_y0 + 0.6}] [expr {$gx1 + $plate_gap + 0.7}] [expr {$fly_y1 - 0.6}]
 }
 
 # VBB down the axis from the transfer sources to the bus
@@ -253,8 +254,8 @@ foreach side {-1 1} node {E F} gate_t {NB NA} gate_d {ND NC} bottom {P1 P2} {
     rect mcon [expr {$d_ring - 0.085}] [expr {$y - $discharge_w / 2.0 + 0.065}] [expr {$d_ring + 0.085}] [expr {$y + $discharge_w / 2.0}]
 
     # bottom plates
-    set gx [expr {$side < 0 ? -$axis_gap - $flying_m3 - $cap_gap / 2.0 : $axis_gap + $flying_m3 + $cap_gap / 2.0}]
-    pin $bottom metal3 [expr {$gx - 0.3}] [expr {$fly_y0 + 1}] [expr {$gx + 0.3}] [expr {$fly_y0 + 2}] [expr {$side < 0 ? 1 : 2}]
+    set gx [expr {$side < 0 ? -$axis_gap - $flying_m3 - $plate_gap / 2.0 : $axis_gap + $flying_m3 + $plate_gap / 2.0}]
+    pin $bottom metal3 [expr {$gx - 0.2}] [expr {$fly_y0 + 1}] [expr {$gx + 0.2}] [expr {$fly_y0 + 2}] [expr {$side < 0 ? 1 : 2}]
 }
 
 # SUPPLY AND WELL PINS
