@@ -13,7 +13,7 @@ set plate_gap    0.44   ;# plain bottom-plate edges facing, 0.84 between MIMs
 set plate_in     0.2    ;# bottom plate around the MIM, MIM around the top plate
 set plate_via    1.66   ;# bottom plate beyond the MIM on its via side
 set dnw_space    4.5    ;# deep n-well to an n-well on another net
-set ring_nwell   1.8    ;# n-well ring over the deep n-well edge
+set ring_nwell   1.5    ;# n-well ring over the deep n-well edge (1.43 at least)
 set mv_to_nwell  0.9    ;# thick-oxide tap to a thin-oxide n-well
 set hv_split     0.2    ;# keeps the transfer sources' HV implants apart
 
@@ -96,7 +96,7 @@ proc mim {name size x y flipped} {
 }
 
 # Top plate of a unit whose bottom plate starts at x
-proc plate_x1 {size x flipped} {
+proc plate_x1 {x flipped} {
     global plate_in plate_via
     expr {$x + ($flipped ? $plate_via : $plate_in) + $plate_in}
 }
@@ -121,65 +121,78 @@ for {set col 0} {$col < $reservoir_cols} {incr col} {
     set flipped [expr {2 * $col < $reservoir_cols}]
     set x [expr {$res_x0 + $col * $res_m3 + ($flipped ? 0 : $plate_gap)}]
     for {set row 0} {$row < $reservoir_rows} {incr row} {
-        mim cr[expr {$col * $reservoir_rows + $row + 1}] $reservoir_w $x [expr {$row * ($res_h + $plate_gap)}] $flipped
+        mim xcr[expr {$col * $reservoir_rows + $row + 1}] $reservoir_w $x [expr {$row * ($res_h + $plate_gap)}] $flipped
     }
-    set px [expr {[plate_x1 $reservoir_w $x $flipped] + ($reservoir_w - 2 * $plate_in) / 2.0}]
+    set px [expr {[plate_x1 $x $flipped] + ($reservoir_w - 2 * $plate_in) / 2.0}]
     rect m4 [expr {$px - 1}] 1 [expr {$px + 1}] [expr {$res_height + 1.3}]
 }
 rect m3 $res_x0 0 [expr {-$res_x0}] $res_height
 set bus_y1 [expr {$res_height + 0.5}]
 set bus_y2 [expr {$bus_y1 + 0.8}]
-set px0 [expr {[plate_x1 $reservoir_w $res_x0 1] + ($reservoir_w - 2 * $plate_in) / 2.0}]
+set px0 [expr {[plate_x1 $res_x0 1] + ($reservoir_w - 2 * $plate_in) / 2.0}]
 rect m4 [expr {$px0 - 1}] $bus_y1 [expr {1 - $px0}] $bus_y2
 
-# FLYING CAPACITORS
-# E on the left, F mirrored on the right. The two units of a branch face each
-# other with plain edges, so their top plates join directly. The VBB bus and the
-# axis strip keep clear of the plates, because every fF from P1 or E to VBB is
-# switched each period.
-set fly_y0 [expr {$bus_y2 + 1.5}]
-set fly_y1 [expr {$fly_y0 + $flying_h}]
-set axis_gap 2.4
-foreach side {-1 1} branch {e f} {
-    set inner_x [expr {$side < 0 ? -$axis_gap - $flying_m3 : $axis_gap}]
-    set outer_x [expr {$side < 0 ? $inner_x - $plate_gap - $flying_m3 : $inner_x + $flying_m3 + $plate_gap}]
-    mim xc${branch}1 $flying_w $inner_x $fly_y0 [expr {$side > 0}]
-    mim xc${branch}2 $flying_w $outer_x $fly_y0 [expr {$side < 0}]
-
-    # bottom plates
-    set gx1 [expr {$side < 0 ? $inner_x - $plate_gap : $inner_x + $flying_m3}]
-    rect m3 $gx1 $fly_y0 [expr {$gx1 + $plate_gap}] $fly_y1
-    # top plates
-    rect m4 [expr {$gx1 - 0.7}] [expr {$fly_y0 + 0.6}] [expr {$gx1 + $plate_gap + 0.7}] [expr {$fly_y1 - 0.6}]
-}
-
-# VBB down the axis from the transfer sources to the bus
-set dev_y0 [expr {$fly_y1 + 1.6}]
-set vbb_stack_y [expr {$fly_y1 + 1.7}]
-rect m4 -0.4 $bus_y1 0.4 $vbb_stack_y
-stack 0 $vbb_stack_y 2 4
-
-# TRANSFER PAIR
-# one isolated p-well on VBB in the deep n-well, guard rings shared on the axis
+# DEVICE PLAN
+# The devices sit on the axis between the two branches' flying capacitors: the
+# transfer pair in its deep n-well below, the discharge pair above at the deep
+# n-well spacing.
 set tr_ring [expr {$transfer_w / 2.0 + 0.965}]   ;# guard ring centre line
 set tr_half [expr {$transfer_l / 2.0 + 0.815 + $hv_split}]
 set well_in [expr {$tr_ring + 0.145 + $mv_to_nwell}]
 set ring_half_y [expr {$well_in + $ring_nwell}]
 set ring_half_x [expr {2 * $tr_half - $hv_split + 0.145 + $mv_to_nwell + $ring_nwell}]
-set y [expr {$dev_y0 + $ring_half_y}]
+set sd [expr {$transfer_l / 2.0 + 0.145}]
+set dis_ring_x [expr {$discharge_l / 2.0 + 0.715}]
+set dis_ring_y [expr {$discharge_w / 2.0 + 0.83}]
+set dis_well_y [expr {$discharge_w / 2.0 + 1.095}]
+set dis_sd [expr {$discharge_l / 2.0 + 0.145}]
+set dis_x [expr {$dis_ring_x + 0.51}]
+set axis_gap [expr {$ring_half_x + 0.125}]
+
+# FLYING CAPACITORS
+# E on the left, F mirrored on the right. The inner unit turns its plain edge to
+# the devices and its via strip to the outer unit, whose top plate it reaches
+# over the strip's end. The VBB bus keeps clear of the plates, because every fF
+# from P1 or E to VBB is switched each period.
+set fly_y0 [expr {$bus_y2 + 1.5}]
+set fly_y1 [expr {$fly_y0 + $flying_h}]
+foreach side {-1 1} branch {e f} {
+    set inner_x [expr {$side < 0 ? -$axis_gap - $flying_m3 : $axis_gap}]
+    set outer_x [expr {$side < 0 ? $inner_x - $plate_gap - $flying_m3 : $inner_x + $flying_m3 + $plate_gap}]
+    mim xc${branch}1 $flying_w $inner_x $fly_y0 [expr {$side < 0}]
+    mim xc${branch}2 $flying_w $outer_x $fly_y0 [expr {$side < 0}]
+
+    # bottom plates
+    set gx1 [expr {$side < 0 ? $inner_x - $plate_gap : $inner_x + $flying_m3}]
+    rect m3 $gx1 $fly_y0 [expr {$gx1 + $plate_gap}] $fly_y1
+
+    # top plates, joined above the inner unit's via strip
+    set strip [expr {$side < 0 ? $inner_x + $plate_via / 2.0 : $inner_x + $flying_m3 - $plate_via / 2.0}]
+    set x1 [expr {$strip - $side * ($plate_via / 2.0 + $plate_gap + 1.0)}]
+    set x2 [expr {$strip + $side * ($plate_via / 2.0 + 1.0)}]
+    rect m4 [expr {min($x1, $x2)}] [expr {$fly_y1 + 0.4}] [expr {max($x1, $x2)}] [expr {$fly_y1 + 1.0}]
+    rect m4 [expr {$x1 - 0.4}] [expr {$fly_y1 - 1.5}] [expr {$x1 + 0.4}] [expr {$fly_y1 + 1.0}]
+    rect m4 [expr {$x2 - 0.4}] [expr {$fly_y1 - 1.5}] [expr {$x2 + 0.4}] [expr {$fly_y1 + 1.0}]
+}
+
+# TRANSFER PAIR
+# one isolated p-well on VBB in the deep n-well, guard rings shared on the axis
+set y [expr {$fly_y0 + 1.0 + $ring_half_y}]
 set params [list w $transfer_w l $transfer_l nf 1 guard 1 topc 1 botc 1]
 device xmte sky130_fd_pr__nfet_g5v0d10v5 -$tr_half $y {*}$params
 device xmtf sky130_fd_pr__nfet_g5v0d10v5 $tr_half $y {*}$params
 
-set sd [expr {$transfer_l / 2.0 + 0.145}]
-set gate_y [expr {$y + $transfer_w / 2.0 + 0.275}]
-# sources and the shared tap on VBB
-rect m1 [expr {-$tr_half + $sd - 0.115}] [expr {$y - $transfer_w / 2.0}] [expr {$tr_half - $sd + 0.115}] [expr {$y - $transfer_w / 2.0 + 0.3}]
+# sources and the shared tap on VBB, down to the bus
+set bar_y [expr {$y - $transfer_w / 2.0 + 0.15}]
+rect m1 [expr {-$tr_half + $sd - 0.115}] [expr {$bar_y - 0.15}] [expr {$tr_half - $sd + 0.115}] [expr {$bar_y + 0.15}]
 rect mvpsubdiff -$hv_split [expr {$y - $tr_ring - 0.145}] $hv_split [expr {$y + $tr_ring + 0.145}]
 rect li [expr {-$hv_split - 0.085}] [expr {$y - $tr_ring - 0.085}] [expr {$hv_split + 0.085}] [expr {$y + $tr_ring + 0.085}]
-rect mcon -0.085 [expr {$y - $transfer_w / 2.0 + 0.065}] 0.085 [expr {$y - $transfer_w / 2.0 + 0.235}]
-rect m2 -0.2 [expr {$vbb_stack_y - 0.2}] 0.2 [expr {$y - $transfer_w / 2.0 + 0.35}]
-stack 0 [expr {$y - $transfer_w / 2.0 + 0.15}] 1 2
+rect mcon -0.085 [expr {$bar_y - 0.085}] 0.085 [expr {$bar_y + 0.085}]
+stack 0 $bar_y 1 2
+set vbb_y [expr {$fly_y0 + 0.2}]
+rect m2 -0.2 $vbb_y 0.2 $bar_y
+stack 0 $vbb_y 2 4
+rect m4 -0.4 $bus_y1 0.4 $vbb_y
 
 # n-well ring on VDD and the deep n-well
 set nx1 [expr {-$ring_half_x}]; set nx2 $ring_half_x
@@ -189,21 +202,18 @@ rect dnwell [expr {$nx1 + 0.4}] [expr {$ny1 + 0.4}] [expr {$nx2 - 0.4}] [expr {$
 set inset [expr {($ring_nwell - 0.5) / 2.0}]
 tap_ring nsubdiff nsc [expr {$nx1 + $inset}] [expr {$ny1 + $inset}] [expr {$nx2 - $inset}] [expr {$ny2 - $inset}]
 
-# DISCHARGE PMOS
-# n-well on VSS, outside the deep n-well at its spacing
-set dis_ring_x [expr {$discharge_l / 2.0 + 0.715}]
-set dis_well_x [expr {$dis_ring_x + 0.265}]
-set dis_x [expr {$nx2 - 0.4 + $dnw_space + $dis_well_x}]
-set dis_sd [expr {$discharge_l / 2.0 + 0.145}]
-set dis_gate_y [expr {$y + $discharge_w / 2.0 + 0.32}]
-set dis_ring_y [expr {$discharge_w / 2.0 + 0.83}]
-device xmde sky130_fd_pr__pfet_01v8 -$dis_x $y w $discharge_w l $discharge_l nf 1 guard 1 topc 1 botc 1
-device xmdf sky130_fd_pr__pfet_01v8 $dis_x $y w $discharge_w l $discharge_l nf 1 guard 1 topc 1 botc 1
+# DISCHARGE PAIR
+# one n-well on VSS, outside the deep n-well at its spacing
+set dis_y [expr {$ny2 - 0.4 + $dnw_space + $dis_well_y}]
+set params [list w $discharge_w l $discharge_l nf 1 guard 1 topc 1 botc 1]
+device xmde sky130_fd_pr__pfet_01v8 -$dis_x $dis_y {*}$params
+device xmdf sky130_fd_pr__pfet_01v8 $dis_x $dis_y {*}$params
+rect nwell -$dis_x [expr {$dis_y - $dis_well_y}] $dis_x [expr {$dis_y + $dis_well_y}]
 
 # VSS SUBSTRATE RING
-set cell_x [expr {max(-$res_x0, $dis_x + $dis_well_x) + 1.0}]
+set cell_x [expr {max(-$res_x0, $axis_gap + 2 * $flying_m3 + $plate_gap) + 1.0}]
 set cell_y1 -1.5
-set cell_y2 [expr {max($ny2, $y + $dis_ring_y + 0.4) + 1.2}]
+set cell_y2 [expr {max($fly_y1 + 1.0, $dis_y + $dis_well_y) + 1.0}]
 tap_ring psubdiff psc -$cell_x $cell_y1 $cell_x $cell_y2
 # reservoir bottom plates down to the ring
 rect m3 [expr {$res_x0 + 1}] [expr {$cell_y1 + 0.07}] [expr {-$res_x0 - 1}] 0.5
@@ -217,41 +227,45 @@ foreach side {-1 1} node {E F} gate_t {NB NA} gate_d {ND NC} bottom {P1 P2} {
     set xt [expr {$side * $tr_half}]
     set xd [expr {$side * $dis_x}]
 
-    # pump node: transfer drain, discharge drain, top plates
+    # pump node: transfer drain, discharge drain (outer strip), top plates
     set t_drain [expr {$xt + $side * $sd}]
-    set d_drain [expr {$xd - $side * $dis_sd}]
-    rect m1 [expr {$t_drain - 0.16}] [expr {$y - 0.3}] [expr {$t_drain + 0.16}] [expr {$y + 0.3}]
-    rect m1 [expr {$d_drain - 0.16}] [expr {$y - 0.3}] [expr {$d_drain + 0.16}] [expr {$y + 0.3}]
-    rect via1 [expr {$t_drain - 0.13}] [expr {$y - 0.13}] [expr {$t_drain + 0.13}] [expr {$y + 0.13}]
-    rect via1 [expr {$d_drain - 0.13}] [expr {$y - 0.13}] [expr {$d_drain + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {min($t_drain, $d_drain) - 0.2}] [expr {$y - 0.2}] [expr {max($t_drain, $d_drain) + 0.2}] [expr {$y + 0.2}]
-    set xe [expr {$side * ($nx2 - 0.4 + $dnw_space / 2.0)}]
-    set e_stack_y [expr {$fly_y1 + 1.7}]
-    rect m2 [expr {$xe - 0.2}] $e_stack_y [expr {$xe + 0.2}] $y
-    stack $xe $e_stack_y 2 4
-    rect m4 [expr {$xe - 0.4}] [expr {$fly_y1 - 1.5}] [expr {$xe + 0.4}] $e_stack_y
-    pin $node metal2 [expr {$xe - 0.2}] [expr {$y - 0.2}] [expr {$xe + 0.2}] [expr {$y + 0.2}] [expr {$side < 0 ? 7 : 8}]
+    set d_drain [expr {$xd + $side * $dis_sd}]
+    set x_node [expr {($t_drain + $d_drain) / 2.0}]
+    foreach x [list $t_drain $d_drain] yy [list $y $dis_y] {
+        rect m1 [expr {$x - 0.16}] [expr {$yy - 0.3}] [expr {$x + 0.16}] [expr {$yy + 0.3}]
+        rect via1 [expr {$x - 0.13}] [expr {$yy - 0.13}] [expr {$x + 0.13}] [expr {$yy + 0.13}]
+        rect m2 [expr {min($x, $x_node) - 0.16}] [expr {$yy - 0.2}] [expr {max($x, $x_node) + 0.16}] [expr {$yy + 0.2}]
+    }
+    rect m2 [expr {$x_node - 0.16}] $y [expr {$x_node + 0.16}] $dis_y
+    set e_y [expr {$ny2 + 1.0}]
+    stack $x_node $e_y 2 4
+    set plate [expr {$side * ($axis_gap + 2 * $plate_in + 0.8)}]
+    rect m4 [expr {min($x_node, $plate)}] [expr {$e_y - 0.4}] [expr {max($x_node, $plate)}] [expr {$e_y + 0.4}]
+    pin $node metal2 [expr {$x_node - 0.16}] [expr {$dis_y - 1.0}] [expr {$x_node + 0.16}] [expr {$dis_y - 0.6}] [expr {$side < 0 ? 7 : 8}]
 
-    # transfer gate up to the top edge
-    rect m1 [expr {$xt - 0.23}] $gate_y [expr {$xt + 0.23}] [expr {$y + $tr_ring + 0.6}]
-    stack $xt [expr {$y + $tr_ring + 0.4}] 1 2
-    rect m2 [expr {$xt - 0.2}] [expr {$y + $tr_ring + 0.4}] [expr {$xt + 0.2}] $cell_y2
-    pin $gate_t metal2 [expr {$xt - 0.2}] [expr {$cell_y2 - 0.4}] [expr {$xt + 0.2}] $cell_y2 [expr {$side < 0 ? 4 : 3}]
+    # transfer gate, outwards and up to the top edge, away from the other branch's gate
+    set gate_y [expr {$y + $transfer_w / 2.0 + 0.275}]
+    set x_gate [expr {$side * 2.6}]
+    rect m1 [expr {min($xt, $x_gate) - 0.2}] [expr {$gate_y - 0.115}] [expr {max($xt, $x_gate) + 0.2}] [expr {$gate_y + 0.115}]
+    rect m1 [expr {$x_gate - 0.16}] [expr {$gate_y - 0.3}] [expr {$x_gate + 0.16}] [expr {$gate_y + 0.3}]
+    rect via1 [expr {$x_gate - 0.13}] [expr {$gate_y - 0.13}] [expr {$x_gate + 0.13}] [expr {$gate_y + 0.13}]
+    rect m2 [expr {$x_gate - 0.15}] [expr {$gate_y - 0.3}] [expr {$x_gate + 0.15}] $cell_y2
+    pin $gate_t metal2 [expr {$x_gate - 0.15}] [expr {$cell_y2 - 0.4}] [expr {$x_gate + 0.15}] $cell_y2 [expr {$side < 0 ? 4 : 3}]
 
     # discharge gate up to the top edge
-    rect m1 [expr {$xd - 0.145}] $dis_gate_y [expr {$xd + 0.145}] [expr {$y + $dis_ring_y - 0.3}]
-    stack $xd [expr {$y + $dis_ring_y - 0.45}] 1 2
-    rect m2 [expr {$xd - 0.2}] [expr {$y + $dis_ring_y - 0.45}] [expr {$xd + 0.2}] $cell_y2
+    set dis_gate_y [expr {$dis_y + $discharge_w / 2.0 + 0.32}]
+    rect m1 [expr {$xd - 0.145}] $dis_gate_y [expr {$xd + 0.145}] [expr {$dis_y + $dis_ring_y - 0.3}]
+    stack $xd [expr {$dis_y + $dis_ring_y - 0.45}] 1 2
+    rect m2 [expr {$xd - 0.2}] [expr {$dis_y + $dis_ring_y - 0.45}] [expr {$xd + 0.2}] $cell_y2
     pin $gate_d metal2 [expr {$xd - 0.2}] [expr {$cell_y2 - 0.4}] [expr {$xd + 0.2}] $cell_y2 [expr {$side < 0 ? 6 : 5}]
+    rect m1 [expr {$xd - 0.145}] [expr {2 * $dis_y - $dis_gate_y - 0.235}] [expr {$xd + 0.145}] [expr {2 * $dis_y - $dis_gate_y + 0.115}]
 
-    rect m1 [expr {$xd - 0.145}] [expr {2 * $y - $dis_gate_y - 0.235}] [expr {$xd + 0.145}] [expr {2 * $y - $dis_gate_y + 0.115}]
-
-    # discharge source and n-well tap to VSS
-    set d_source [expr {$xd + $side * $dis_sd}]
-    set d_ring [expr {$xd + $side * $dis_ring_x}]
-    rect m1 [expr {min($d_source, $d_ring) - 0.115}] [expr {$y - $discharge_w / 2.0}] [expr {max($d_source, $d_ring) + 0.115}] [expr {$y - $discharge_w / 2.0 + 0.3}]
-    rect m1 [expr {$d_ring - 0.115}] [expr {$y - $discharge_w / 2.0}] [expr {$d_ring + 0.115}] [expr {$cell_y2 - 0.2}]
-    rect mcon [expr {$d_ring - 0.085}] [expr {$y - $discharge_w / 2.0 + 0.065}] [expr {$d_ring + 0.085}] [expr {$y + $discharge_w / 2.0}]
+    # discharge source (inner strip) and n-well tap up to the VSS ring
+    set d_source [expr {$xd - $side * $dis_sd}]
+    set d_ring [expr {$xd - $side * $dis_ring_x}]
+    rect m1 [expr {min($d_source, $d_ring) - 0.115}] [expr {$dis_y - $discharge_w / 2.0}] [expr {max($d_source, $d_ring) + 0.115}] [expr {$dis_y - $discharge_w / 2.0 + 0.3}]
+    rect m1 [expr {$d_ring - 0.115}] [expr {$dis_y - $discharge_w / 2.0}] [expr {$d_ring + 0.115}] [expr {$cell_y2 - 0.2}]
+    rect mcon [expr {$d_ring - 0.085}] [expr {$dis_y - $discharge_w / 2.0 + 0.065}] [expr {$d_ring + 0.085}] [expr {$dis_y + $discharge_w / 2.0}]
 
     # bottom plates
     set gx [expr {$side < 0 ? -$axis_gap - $flying_m3 - $plate_gap / 2.0 : $axis_gap + $flying_m3 + $plate_gap / 2.0}]
@@ -260,8 +274,8 @@ foreach side {-1 1} node {E F} gate_t {NB NA} gate_d {ND NC} bottom {P1 P2} {
 
 # SUPPLY AND WELL PINS
 pin VBB metal4 -0.4 $bus_y1 0.4 $bus_y2 9
-pin VDD metal1 [expr {$nx1 + $inset + 0.09}] [expr {$ny2 - $inset - 0.41}] [expr {$nx1 + $inset + 0.41}] [expr {$ny2 - $inset - 0.09}] 10
-pin VSS metal1 [expr {-$cell_x + 0.09}] [expr {$cell_y1 + 0.09}] [expr {-$cell_x + 0.41}] [expr {$cell_y1 + 0.41}] 11
+pin VDD metal1 [expr {$nx1 + $inset + 0.09}] [expr {$ny2 - $inset - 0.42}] [expr {$nx1 + $inset + 0.42}] [expr {$ny2 - $inset - 0.09}] 10
+pin VSS metal1 [expr {-$cell_x + 0.09}] [expr {$cell_y1 + 0.09}] [expr {-$cell_x + 0.42}] [expr {$cell_y1 + 0.42}] 11
 
 select top cell
 save vbb_pump
