@@ -134,8 +134,8 @@ rect m4 [expr {$px0 - 1}] $bus_y1 [expr {1 - $px0}] $bus_y2
 
 # DEVICE PLAN
 # The devices sit on the axis between the two branches' flying capacitors: the
-# transfer pair in its deep n-well below, the discharge pair above at the deep
-# n-well spacing.
+# transfer pair in its deep n-well at the top edge, the discharge pair below it
+# at the deep n-well spacing.
 set tr_ring [expr {$transfer_w / 2.0 + 0.965}]   ;# guard ring centre line
 set tr_half [expr {$transfer_l / 2.0 + 0.815 + $hv_split}]
 set well_in [expr {$tr_ring + 0.145 + $mv_to_nwell}]
@@ -175,51 +175,57 @@ foreach side {-1 1} branch {e f} {
     rect m4 [expr {$x2 - 0.4}] [expr {$fly_y1 - 1.5}] [expr {$x2 + 0.4}] [expr {$fly_y1 + 1.0}]
 }
 
-# TRANSFER PAIR
-# one isolated p-well on VBB in the deep n-well, guard rings shared on the axis
-set y [expr {$fly_y0 + 1.0 + $ring_half_y}]
-set params [list w $transfer_w l $transfer_l nf 1 guard 1 topc 1 botc 1]
-device xmte sky130_fd_pr__nfet_g5v0d10v5 -$tr_half $y {*}$params
-device xmtf sky130_fd_pr__nfet_g5v0d10v5 $tr_half $y {*}$params
-
-# sources and the shared tap on VBB, down to the bus
-set bar_y [expr {$y - $transfer_w / 2.0 + 0.15}]
-rect m1 [expr {-$tr_half + $sd - 0.115}] [expr {$bar_y - 0.15}] [expr {$tr_half - $sd + 0.115}] [expr {$bar_y + 0.15}]
-rect mvpsubdiff -$hv_split [expr {$y - $tr_ring - 0.145}] $hv_split [expr {$y + $tr_ring + 0.145}]
-rect li [expr {-$hv_split - 0.085}] [expr {$y - $tr_ring - 0.085}] [expr {$hv_split + 0.085}] [expr {$y + $tr_ring + 0.085}]
-rect mcon -0.085 [expr {$bar_y - 0.085}] 0.085 [expr {$bar_y + 0.085}]
-stack 0 $bar_y 1 2
-set vbb_y [expr {$fly_y0 + 0.2}]
-rect m2 -0.2 $vbb_y 0.2 $bar_y
-stack 0 $vbb_y 2 4
-rect m4 -0.4 $bus_y1 0.4 $vbb_y
-
-# n-well ring on VDD and the deep n-well
-set nx1 [expr {-$ring_half_x}]; set nx2 $ring_half_x
-set ny1 [expr {$y - $ring_half_y}]; set ny2 [expr {$y + $ring_half_y}]
-ring nwell $nx1 $ny1 $nx2 $ny2 $ring_nwell
-rect dnwell [expr {$nx1 + 0.4}] [expr {$ny1 + 0.4}] [expr {$nx2 - 0.4}] [expr {$ny2 - 0.4}]
-set inset [expr {($ring_nwell - 0.5) / 2.0}]
-tap_ring nsubdiff nsc [expr {$nx1 + $inset}] [expr {$ny1 + $inset}] [expr {$nx2 - $inset}] [expr {$ny2 - $inset}]
-
-# DISCHARGE PAIR
-# one n-well on VSS, outside the deep n-well at its spacing
-set dis_y [expr {$ny2 - 0.4 + $dnw_space + $dis_well_y}]
-set params [list w $discharge_w l $discharge_l nf 1 guard 1 topc 1 botc 1]
-device xmde sky130_fd_pr__pfet_01v8 -$dis_x $dis_y {*}$params
-device xmdf sky130_fd_pr__pfet_01v8 $dis_x $dis_y {*}$params
-rect nwell -$dis_x [expr {$dis_y - $dis_well_y}] $dis_x [expr {$dis_y + $dis_well_y}]
-
 # VSS SUBSTRATE RING
 set cell_x [expr {max(-$res_x0, $axis_gap + 2 * $flying_m3 + $plate_gap) + 1.0}]
 set cell_y1 -1.5
-set cell_y2 [expr {max($fly_y1 + 1.0, $dis_y + $dis_well_y) + 1.0}]
+set cell_y2 [expr {$fly_y1 + 1.5}]
 tap_ring psubdiff psc -$cell_x $cell_y1 $cell_x $cell_y2
 # reservoir bottom plates down to the ring
 rect m3 [expr {$res_x0 + 1}] [expr {$cell_y1 + 0.07}] [expr {-$res_x0 - 1}] 0.5
 rect m2 [expr {$res_x0 + 1}] [expr {$cell_y1 + 0.08}] [expr {-$res_x0 - 1}] [expr {$cell_y1 + 0.44}]
 rect via1 [expr {$res_x0 + 1.2}] [expr {$cell_y1 + 0.12}] [expr {-$res_x0 - 1.2}] [expr {$cell_y1 + 0.38}]
 rect via2 [expr {$res_x0 + 1.2}] [expr {$cell_y1 + 0.12}] [expr {-$res_x0 - 1.2}] [expr {$cell_y1 + 0.40}]
+
+# TRANSFER PAIR
+# one isolated p-well on VBB in the deep n-well, guard rings shared on the axis
+set ny2 [expr {$cell_y2 - 1.0}]
+set y [expr {$ny2 - $ring_half_y}]
+set ny1 [expr {$y - $ring_half_y}]
+set params [list w $transfer_w l $transfer_l nf 1 guard 1 topc 1 botc 1]
+device xmte sky130_fd_pr__nfet_g5v0d10v5 -$tr_half $y {*}$params
+device xmtf sky130_fd_pr__nfet_g5v0d10v5 $tr_half $y {*}$params
+
+# sources and the shared tap on VBB, down the axis to the bus
+set bar_y [expr {$y - $transfer_w / 2.0 + 0.15}]
+rect m1 [expr {-$tr_half + $sd - 0.115}] [expr {$bar_y - 0.15}] [expr {$tr_half - $sd + 0.115}] [expr {$bar_y + 0.15}]
+rect mvpsubdiff -$hv_split [expr {$y - $tr_ring - 0.145}] $hv_split [expr {$y + $tr_ring + 0.145}]
+rect li [expr {-$hv_split - 0.085}] [expr {$y - $tr_ring - 0.085}] [expr {$hv_split + 0.085}] [expr {$y + $tr_ring + 0.085}]
+rect mcon -0.085 [expr {$bar_y - 0.085}] 0.085 [expr {$bar_y + 0.085}]
+stack 0 $bar_y 1 4
+rect m4 -0.4 $bus_y1 0.4 $bar_y
+
+# n-well ring on VDD and the deep n-well
+set nx1 [expr {-$ring_half_x}]; set nx2 $ring_half_x
+ring nwell $nx1 $ny1 $nx2 $ny2 $ring_nwell
+rect dnwell [expr {$nx1 + 0.4}] [expr {$ny1 + 0.4}] [expr {$nx2 - 0.4}] [expr {$ny2 - 0.4}]
+set inset [expr {($ring_nwell - 0.5) / 2.0}]
+tap_ring nsubdiff nsc [expr {$nx1 + $inset}] [expr {$ny1 + $inset}] [expr {$nx2 - $inset}] [expr {$ny2 - $inset}]
+
+# DISCHARGE PAIR
+# one n-well on VSS, outside the deep n-well at its spacing; sources and taps
+# go down the axis to the reservoir's bottom plates
+set dis_y [expr {$ny1 + 0.4 - $dnw_space - $dis_well_y}]
+set params [list w $discharge_w l $discharge_l nf 1 guard 1 topc 1 botc 1]
+device xmde sky130_fd_pr__pfet_01v8 -$dis_x $dis_y {*}$params
+device xmdf sky130_fd_pr__pfet_01v8 $dis_x $dis_y {*}$params
+rect nwell -$dis_x [expr {$dis_y - $dis_well_y}] $dis_x [expr {$dis_y + $dis_well_y}]
+set vss_y [expr {$dis_y - $discharge_w / 2.0 + 0.15}]
+set d_ring [expr {$dis_x - $dis_ring_x}]
+rect m1 [expr {-$d_ring - 0.115}] [expr {$vss_y - 0.15}] [expr {$d_ring + 0.115}] [expr {$vss_y + 0.15}]
+stack 0 $vss_y 1 2
+set sheet_y [expr {$res_height - 1.0}]
+rect m2 -0.2 $sheet_y 0.2 $vss_y
+stack 0 $sheet_y 2 3
 
 # BRANCHES
 # left is E, right is F; each side is the mirror image of the other
@@ -236,36 +242,36 @@ foreach side {-1 1} node {E F} gate_t {NB NA} gate_d {ND NC} bottom {P1 P2} {
         rect via1 [expr {$x - 0.13}] [expr {$yy - 0.13}] [expr {$x + 0.13}] [expr {$yy + 0.13}]
         rect m2 [expr {min($x, $x_node) - 0.16}] [expr {$yy - 0.2}] [expr {max($x, $x_node) + 0.16}] [expr {$yy + 0.2}]
     }
-    rect m2 [expr {$x_node - 0.16}] $y [expr {$x_node + 0.16}] $dis_y
-    set e_y [expr {$ny2 + 1.0}]
+    rect m2 [expr {$x_node - 0.16}] $dis_y [expr {$x_node + 0.16}] $y
+    set e_y [expr {$ny1 - 1.0}]
     stack $x_node $e_y 2 4
     set plate [expr {$side * ($axis_gap + 2 * $plate_in + 0.8)}]
     rect m4 [expr {min($x_node, $plate)}] [expr {$e_y - 0.4}] [expr {max($x_node, $plate)}] [expr {$e_y + 0.4}]
-    pin $node metal2 [expr {$x_node - 0.16}] [expr {$dis_y - 1.0}] [expr {$x_node + 0.16}] [expr {$dis_y - 0.6}] [expr {$side < 0 ? 7 : 8}]
+    pin $node metal2 [expr {$x_node - 0.16}] [expr {$e_y - 1.4}] [expr {$x_node + 0.16}] [expr {$e_y - 1.0}] [expr {$side < 0 ? 7 : 8}]
 
-    # transfer gate, outwards and up to the top edge, away from the other branch's gate
+    # transfer gate straight up to the top edge: NA and NB swing 2VDD
     set gate_y [expr {$y + $transfer_w / 2.0 + 0.275}]
-    set x_gate [expr {$side * 2.6}]
-    rect m1 [expr {min($xt, $x_gate) - 0.2}] [expr {$gate_y - 0.115}] [expr {max($xt, $x_gate) + 0.2}] [expr {$gate_y + 0.115}]
-    rect m1 [expr {$x_gate - 0.16}] [expr {$gate_y - 0.3}] [expr {$x_gate + 0.16}] [expr {$gate_y + 0.3}]
-    rect via1 [expr {$x_gate - 0.13}] [expr {$gate_y - 0.13}] [expr {$x_gate + 0.13}] [expr {$gate_y + 0.13}]
-    rect m2 [expr {$x_gate - 0.15}] [expr {$gate_y - 0.3}] [expr {$x_gate + 0.15}] $cell_y2
-    pin $gate_t metal2 [expr {$x_gate - 0.15}] [expr {$cell_y2 - 0.4}] [expr {$x_gate + 0.15}] $cell_y2 [expr {$side < 0 ? 4 : 3}]
+    rect m1 [expr {$xt - 0.23}] $gate_y [expr {$xt + 0.23}] [expr {$y + $tr_ring + 0.6}]
+    stack $xt [expr {$y + $tr_ring + 0.4}] 1 2
+    rect m2 [expr {$xt - 0.2}] [expr {$y + $tr_ring + 0.4}] [expr {$xt + 0.2}] $cell_y2
+    pin $gate_t metal2 [expr {$xt - 0.2}] [expr {$cell_y2 - 0.4}] [expr {$xt + 0.2}] $cell_y2 [expr {$side < 0 ? 4 : 3}]
 
-    # discharge gate up to the top edge
+    # discharge gate outwards and up past the transfer pair
     set dis_gate_y [expr {$dis_y + $discharge_w / 2.0 + 0.32}]
-    rect m1 [expr {$xd - 0.145}] $dis_gate_y [expr {$xd + 0.145}] [expr {$dis_y + $dis_ring_y - 0.3}]
-    stack $xd [expr {$dis_y + $dis_ring_y - 0.45}] 1 2
-    rect m2 [expr {$xd - 0.2}] [expr {$dis_y + $dis_ring_y - 0.45}] [expr {$xd + 0.2}] $cell_y2
-    pin $gate_d metal2 [expr {$xd - 0.2}] [expr {$cell_y2 - 0.4}] [expr {$xd + 0.2}] $cell_y2 [expr {$side < 0 ? 6 : 5}]
+    set x_gate [expr {$side * 2.6}]
+    rect m1 [expr {min($xd, $x_gate) - 0.145}] [expr {$dis_gate_y - 0.115}] [expr {max($xd, $x_gate) + 0.145}] [expr {$dis_gate_y + 0.115}]
+    rect m1 [expr {$x_gate - 0.16}] [expr {$dis_gate_y - 0.3}] [expr {$x_gate + 0.16}] [expr {$dis_gate_y + 0.3}]
+    rect via1 [expr {$x_gate - 0.13}] [expr {$dis_gate_y - 0.13}] [expr {$x_gate + 0.13}] [expr {$dis_gate_y + 0.13}]
+    rect m2 [expr {$x_gate - 0.15}] [expr {$dis_gate_y - 0.3}] [expr {$x_gate + 0.15}] $cell_y2
+    pin $gate_d metal2 [expr {$x_gate - 0.15}] [expr {$cell_y2 - 0.4}] [expr {$x_gate + 0.15}] $cell_y2 [expr {$side < 0 ? 6 : 5}]
     rect m1 [expr {$xd - 0.145}] [expr {2 * $dis_y - $dis_gate_y - 0.235}] [expr {$xd + 0.145}] [expr {2 * $dis_y - $dis_gate_y + 0.115}]
 
-    # discharge source (inner strip) and n-well tap up to the VSS ring
+    # discharge source (inner strip) and n-well tap
     set d_source [expr {$xd - $side * $dis_sd}]
-    set d_ring [expr {$xd - $side * $dis_ring_x}]
-    rect m1 [expr {min($d_source, $d_ring) - 0.115}] [expr {$dis_y - $discharge_w / 2.0}] [expr {max($d_source, $d_ring) + 0.115}] [expr {$dis_y - $discharge_w / 2.0 + 0.3}]
-    rect m1 [expr {$d_ring - 0.115}] [expr {$dis_y - $discharge_w / 2.0}] [expr {$d_ring + 0.115}] [expr {$cell_y2 - 0.2}]
-    rect mcon [expr {$d_ring - 0.085}] [expr {$dis_y - $discharge_w / 2.0 + 0.065}] [expr {$d_ring + 0.085}] [expr {$dis_y + $discharge_w / 2.0}]
+    set d_tap [expr {$side * $d_ring}]
+    rect m1 [expr {min($d_source, $d_tap) - 0.115}] [expr {$vss_y - 0.15}] [expr {max($d_source, $d_tap) + 0.115}] [expr {$vss_y + 0.15}]
+    rect mcon [expr {$d_tap - 0.085}] [expr {$dis_y - $discharge_w / 2.0 + 0.065}] [expr {$d_tap + 0.085}] [expr {$dis_y + $discharge_w / 2.0}]
+    rect m1 [expr {$d_tap - 0.145}] [expr {$dis_y - $discharge_w / 2.0}] [expr {$d_tap + 0.145}] [expr {$dis_y + $discharge_w / 2.0 + 0.06}]
 
     # bottom plates
     set gx [expr {$side < 0 ? -$axis_gap - $flying_m3 - $plate_gap / 2.0 : $axis_gap + $flying_m3 + $plate_gap / 2.0}]
