@@ -47,6 +47,7 @@ build/saves/dut.spice: benches/dut.spice benches/gaincell_array.spice $(wildcard
 MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_OUT = build/layout
 LAYOUT_CELLS = vbb_pump vbb_ecg
+PYTHON_EXE ?= python3
 
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_OUT)/%.gds)
 

@@ -136,8 +136,10 @@ set pulldown_ring [expr {$pulldown_l / 2.0 + 0.815}]
 set latch_ring   [expr {$latch_l / 2.0 + 0.715}]
 
 # PLAN
-# thin row (switches on VDD inside, latch on VSS outside), then the deep n-well
-# with the cascodes below the pull-downs
+# One thin row (switches on VDD inside, latch on VSS outside) lies below the deep
+# n-well, which holds the cascodes under the pull-downs. The cascodes make that
+# n-well a thick-oxide well, which may hold no thin device, so the switches
+# cannot share it.
 set row_y 0
 set switch_well [expr {$switch_w / 2.0 + 1.095}]
 set latch_well [expr {$latch_w / 2.0 + 1.095}]
