@@ -1,5 +1,3 @@
-"""Render a GDS cell to a PNG with the kit's layer colours."""
-
 import argparse
 import os
 
@@ -7,7 +5,7 @@ import klayout.lay as lay
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Render a GDS cell to a PNG with the kit's layer colours.")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=900)
