@@ -6,7 +6,7 @@ CTRL_PORTS = CLK,MODE,RSTN,DEC,PCK,CMPCK,READY,VDD,VSS
 
 .PHONY: all rtl rtl-test saves layout layout-png test signoff check
 
-all: rtl saves
+all: rtl saves layout
 
 # CONTROLLER NETLISTS
 rtl: $(RTL_OUT)/vbb_ctrl.spice
@@ -69,6 +69,7 @@ test: rtl-test
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/vbb_core.toml
 	signoff run signoff/vbbgen.toml
 
 check: test signoff
