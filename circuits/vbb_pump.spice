@@ -20,7 +20,9 @@ xmtf f na vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=0.5 ad=0.99 as=0.99 pd=5.
 xmdf f nc vss vss sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
 
 * RESERVOIR
-* 12 x 1.68 pF units, 20 pF on VBB, holds the step of one pump period near 40 mV with the 50 pF well
+* 12 x 1.68 pF units of each MIM, stacked: 40 pF on VBB in the area of 20 pF. With the 50 pF
+* well it holds the fast-mode ripple near 60 mV at ff_hot, where one pump period moves 3.2 pC.
+* lower MIM, top plate on VBB over a metal 3 sheet on VSS
 xcr1 vbb vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 xcr2 vbb vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 xcr3 vbb vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
@@ -33,5 +35,18 @@ xcr9 vbb vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 xcr10 vbb vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 xcr11 vbb vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 xcr12 vbb vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+* upper MIM, its metal 4 bottom plate shared with the lower one's top, top plate on VSS
+xcs1 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs2 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs3 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs4 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs5 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs6 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs7 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs8 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs9 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs10 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs11 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
+xcs12 vss vbb sky130_fd_pr__cap_mim_m3_2 w=28.8 l=28.8
 
 .ends vbb_pump
