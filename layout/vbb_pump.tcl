@@ -1,8 +1,7 @@
 # SIZES
 set flying_w     27.2   ;# cap_mim_m3_1, two units a branch
-set reservoir_w  28.8   ;# cap_mim_m3_1, twelve units
-set reservoir_cols 4
-set reservoir_rows 3
+set reservoir_w  28.8   ;# cap_mim_m3_1 under cap_mim_m3_2, twelve pairs
+set reservoir_rows 3    ;# odd, two columns a side
 set transfer_w   2.2    ;# nfet_g5v0d10v5
 set transfer_l   0.5
 set discharge_w  4.2    ;# pfet_01v8
@@ -16,6 +15,13 @@ set dnw_space    4.5    ;# deep n-well to an n-well on another net
 set ring_nwell   1.5    ;# n-well ring over the deep n-well edge (1.43 at least)
 set mv_to_nwell  0.9    ;# thick-oxide tap to a thin-oxide n-well
 set hv_split     0.2    ;# keeps the transfer sources' HV implants apart
+set mim_gap      0.84   ;# capm or capm2 edges facing (capm.2a, cap2m.2a)
+set upper_keep   1.34   ;# capm2 to metal 4 on another net (cap2m.11 in Magic)
+set upper_via    2.4    ;# capm2 edge to the middle of its via strip
+set upper_m4     3.09   ;# capm2 edge to the end of its bottom plate, via side
+set lower_end    1.38   ;# generator's end_spacing: lower via strip at upper_keep
+set lower_strip  0.48   ;# lower via strip on metal 4
+set via4_land    1.18   ;# via4 with its metal 4 enclosure
 
 # HELPERS
 proc um {value} {format %.3fum $value}
@@ -95,10 +101,17 @@ proc mim {name size x y flipped} {
     shift $name [expr {$x - $x1 / 200.0}] [expr {$y - $y1 / 200.0}]
 }
 
-# Top plate of a unit whose bottom plate starts at x
-proc plate_x1 {x flipped} {
-    global plate_in plate_via
-    expr {$x + ($flipped ? $plate_via : $plate_in) + $plate_in}
+# Reservoir unit centred at x y, turned by Magic's orientation commands
+proc unit {name kind x y params turns} {
+    global reservoir_w
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$kind $name w $reservoir_w l $reservoir_w nx 1 ny 1 {*}$params
+    select top cell
+    edit
+    select cell $name
+    foreach turn $turns {eval $turn}
+    lassign [instance list abutment] x1 y1 x2 y2
+    shift $name [expr {$x - ($x1 + $x2) / 400.0}] [expr {$y - ($y1 + $y2) / 400.0}]
 }
 
 drc off
@@ -107,30 +120,82 @@ cellname rename (UNNAMED) vbb_pump
 
 set flying_m3 [expr {$flying_w + $plate_in + $plate_via}]
 set flying_h  [expr {$flying_w + 2 * $plate_in}]
-set res_m3    [expr {$reservoir_w + $plate_in + $plate_via}]
-set res_h     [expr {$reservoir_w + 2 * $plate_in}]
 
 # RESERVOIR
-# Bottom plates merge into one VSS sheet, each column's top plates join on
-# metal 4 and the columns meet on the VBB bus above. The via strips face a plain
-# edge and abut it, and only the two columns on the axis keep a gap.
-set res_width  [expr {$reservoir_cols * $res_m3 + $plate_gap}]
-set res_height [expr {$reservoir_rows * $res_h + ($reservoir_rows - 1) * $plate_gap}]
-set res_x0 [expr {-$res_width / 2.0}]
-for {set col 0} {$col < $reservoir_cols} {incr col} {
-    set flipped [expr {2 * $col < $reservoir_cols}]
-    set x [expr {$res_x0 + $col * $res_m3 + ($flipped ? 0 : $plate_gap)}]
-    for {set row 0} {$row < $reservoir_rows} {incr row} {
-        mim xcr[expr {$col * $reservoir_rows + $row + 1}] $reservoir_w $x [expr {$row * ($res_h + $plate_gap)}] $flipped
-    }
-    set px [expr {[plate_x1 $x $flipped] + ($reservoir_w - 2 * $plate_in) / 2.0}]
-    rect m4 [expr {$px - 1}] 1 [expr {$px + 1}] [expr {$res_height + 1.3}]
+# Each cap_mim_m3_2 lies exactly over its cap_mim_m3_1, so its bottom plate
+# merges with the lower top plate on VBB, and the lower bottom plates merge into
+# one VSS sheet. The upper via strips (VBB) share the axis or face outwards. The
+# lower units are turned so their via strips (VSS) run between rows, two rows
+# sharing one. The bottom row's faces the substrate ring and carries the vias
+# from the upper top plates down to VSS, away from the flying capacitors.
+# The generator's own end_spacing (1.2) puts a lower via strip 1.16 um from the
+# capm2 above it, so the lower units are drawn with lower_end instead.
+set strip_gap [expr {2 * $upper_keep + $lower_strip}]
+set row_y {}
+set y $plate_in
+for {set row 0} {$row < $reservoir_rows} {incr row} {
+    lappend row_y $y
+    set y [expr {$y + $reservoir_w + ($row % 2 ? $strip_gap : $mim_gap)}]
 }
-rect m3 $res_x0 0 [expr {-$res_x0}] $res_height
-set bus_y1 [expr {$res_height + 0.5}]
-set bus_y2 [expr {$bus_y1 + 0.8}]
-set px0 [expr {[plate_x1 $res_x0 1] + ($reservoir_w - 2 * $plate_in) / 2.0}]
-rect m4 [expr {$px0 - 1}] $bus_y1 [expr {1 - $px0}] $bus_y2
+set res_y0 [lindex $row_y 0]
+set res_top [expr {[lindex $row_y end] + $reservoir_w}]
+set res_inner $upper_via
+set res_outer [expr {$upper_via + 2 * $reservoir_w + $mim_gap}]
+
+# Mirror images share their via strips, so the two strips' cuts coincide
+set lower_up   {{clockwise 270}}
+set lower_down {{clockwise 270} upsidedown}
+foreach side {-1 1} {
+    foreach outer {0 1} {
+        set col [expr {$side < 0 ? 1 - $outer : 2 + $outer}]
+        set x [expr {$side * ($upper_via + $reservoir_w / 2.0 + $outer * ($reservoir_w + $mim_gap))}]
+        set upper_turns [expr {($side < 0) == $outer ? {sideways} : {}}]
+        for {set row 0} {$row < $reservoir_rows} {incr row} {
+            set index [expr {$col * $reservoir_rows + $row + 1}]
+            set y [expr {[lindex $row_y $row] + $reservoir_w / 2.0}]
+            unit xcr$index sky130_fd_pr__cap_mim_m3_1 $x $y [list end_spacing $lower_end] \
+                [expr {$row % 2 ? $lower_up : $lower_down}]
+            unit xcs$index sky130_fd_pr__cap_mim_m3_2 $x $y {} $upper_turns
+        }
+    }
+}
+
+# metal 4: VBB over each row, VSS strips and VBB bridges between rows
+set m4_x [expr {$res_outer + $upper_m4}]
+for {set row 0} {$row < $reservoir_rows} {incr row} {
+    set y1 [lindex $row_y $row]
+    set y2 [expr {$y1 + $reservoir_w}]
+    rect m4 -$m4_x [expr {$y1 - 0.4}] $m4_x [expr {$y2 + 0.4}]
+    if {$row == $reservoir_rows - 1} break
+    set y3 [lindex $row_y [expr {$row + 1}]]
+    if {$row % 2 == 0} {
+        rect m4 -$m4_x $y2 $m4_x $y3
+        continue
+    }
+    # joined lower strips, VBB bridges 0.4 um clear of them (met4.5b)
+    foreach side {-1 1} {
+        rect m4 [expr {$side * ($res_outer + 0.14)}] [expr {$y2 + $upper_keep}] [expr {$side * ($res_inner - 0.14)}] [expr {$y2 + $upper_keep + $lower_strip}]
+        rect m4 [expr {$side * ($res_outer + 0.54)}] $y2 [expr {$side * $m4_x}] $y3
+    }
+    rect m4 [expr {0.54 - $res_inner}] $y2 [expr {$res_inner - 0.54}] $y3
+}
+
+# metal 5: VBB walls over the upper via strips, VSS over the top plates
+foreach x [list [expr {-$res_outer - $upper_via}] 0 [expr {$res_outer + $upper_via}]] {
+    rect m5 [expr {$x - 0.8}] $res_y0 [expr {$x + 0.8}] $res_top
+}
+set land_y2 [expr {$res_y0 - $upper_keep}]
+set land_y1 [expr {$land_y2 - $via4_land}]
+foreach side {-1 1} {
+    rect m4 [expr {$side * ($res_outer + 0.14)}] $land_y1 [expr {$side * ($res_inner - 0.14)}] $land_y2
+    rect via4 [expr {$side * ($res_outer - 0.2)}] $land_y1 [expr {$side * ($res_inner + 0.2)}] $land_y2
+    rect m5 [expr {$side * ($res_outer - 0.08)}] [expr {$land_y1 - 0.12}] [expr {$side * ($res_inner + 0.08)}] [expr {$res_top - 0.08}]
+}
+
+# metal 3: the VSS sheet from the bottom row's via strips
+set res_x0 [expr {-$res_outer - $plate_in}]
+set sheet_y0 [expr {$land_y2 - $lower_strip - 0.02}]
+rect m3 $res_x0 $sheet_y0 [expr {-$res_x0}] [expr {$res_top + $plate_in}]
 
 # DEVICE PLAN
 # The devices sit on the axis between the two branches' flying capacitors: the
@@ -152,9 +217,9 @@ set axis_gap [expr {$ring_half_x + 0.125}]
 # FLYING CAPACITORS
 # E on the left, F mirrored on the right. The inner unit turns its plain edge to
 # the devices and its via strip to the outer unit, whose top plate it reaches
-# over the strip's end. The VBB bus keeps clear of the plates, because every fF
-# from P1 or E to VBB is switched each period.
-set fly_y0 [expr {$bus_y2 + 1.5}]
+# over the strip's end. The reservoir's VBB plates keep 1.5 um clear of them,
+# because every fF from P1 or E to VBB is switched each period.
+set fly_y0 [expr {$res_top + 0.4 + 1.5}]
 set fly_y1 [expr {$fly_y0 + $flying_h}]
 foreach side {-1 1} branch {e f} {
     set inner_x [expr {$side < 0 ? -$axis_gap - $flying_m3 : $axis_gap}]
@@ -176,12 +241,12 @@ foreach side {-1 1} branch {e f} {
 }
 
 # VSS SUBSTRATE RING
-set cell_x [expr {max(-$res_x0, $axis_gap + 2 * $flying_m3 + $plate_gap) + 1.0}]
-set cell_y1 -1.5
+set cell_x [expr {max($res_outer + $upper_via + 0.8, $axis_gap + 2 * $flying_m3 + $plate_gap + 1.0)}]
+set cell_y1 [expr {$land_y1 - 0.12}]
 set cell_y2 [expr {$fly_y1 + 1.5}]
 tap_ring psubdiff psc -$cell_x $cell_y1 $cell_x $cell_y2
 # reservoir bottom plates down to the ring
-rect m3 [expr {$res_x0 + 1}] [expr {$cell_y1 + 0.07}] [expr {-$res_x0 - 1}] 0.5
+rect m3 [expr {$res_x0 + 1}] [expr {$cell_y1 + 0.07}] [expr {-$res_x0 - 1}] [expr {$sheet_y0 + 0.5}]
 rect m2 [expr {$res_x0 + 1}] [expr {$cell_y1 + 0.08}] [expr {-$res_x0 - 1}] [expr {$cell_y1 + 0.44}]
 rect via1 [expr {$res_x0 + 1.2}] [expr {$cell_y1 + 0.12}] [expr {-$res_x0 - 1.2}] [expr {$cell_y1 + 0.38}]
 rect via2 [expr {$res_x0 + 1.2}] [expr {$cell_y1 + 0.12}] [expr {-$res_x0 - 1.2}] [expr {$cell_y1 + 0.40}]
@@ -202,7 +267,7 @@ rect mvpsubdiff -$hv_split [expr {$y - $tr_ring - 0.145}] $hv_split [expr {$y + 
 rect li [expr {-$hv_split - 0.085}] [expr {$y - $tr_ring - 0.085}] [expr {$hv_split + 0.085}] [expr {$y + $tr_ring + 0.085}]
 rect mcon -0.085 [expr {$bar_y - 0.085}] 0.085 [expr {$bar_y + 0.085}]
 stack 0 $bar_y 1 4
-rect m4 -0.4 $bus_y1 0.4 $bar_y
+rect m4 -0.4 $res_top 0.4 $bar_y
 
 # n-well ring on VDD and the deep n-well
 set nx1 [expr {-$ring_half_x}]; set nx2 $ring_half_x
@@ -223,7 +288,7 @@ set vss_y [expr {$dis_y - $discharge_w / 2.0 + 0.15}]
 set d_ring [expr {$dis_x - $dis_ring_x}]
 rect m1 [expr {-$d_ring - 0.115}] [expr {$vss_y - 0.15}] [expr {$d_ring + 0.115}] [expr {$vss_y + 0.15}]
 stack 0 $vss_y 1 2
-set sheet_y [expr {$res_height - 1.0}]
+set sheet_y [expr {$res_top - 1.0}]
 rect m2 -0.2 $sheet_y 0.2 $vss_y
 stack 0 $sheet_y 2 3
 
@@ -279,7 +344,7 @@ foreach side {-1 1} node {E F} gate_t {NB NA} gate_d {ND NC} bottom {P1 P2} {
 }
 
 # SUPPLY AND WELL PINS
-pin VBB metal4 -0.4 $bus_y1 0.4 $bus_y2 9
+pin VBB metal4 -0.4 [expr {$res_top + 0.5}] 0.4 [expr {$res_top + 1.3}] 9
 pin VDD metal1 [expr {$nx1 + $inset + 0.09}] [expr {$ny2 - $inset - 0.42}] [expr {$nx1 + $inset + 0.42}] [expr {$ny2 - $inset - 0.09}] 10
 pin VSS metal1 [expr {-$cell_x + 0.09}] [expr {$cell_y1 + 0.09}] [expr {-$cell_x + 0.42}] [expr {$cell_y1 + 0.42}] 11
 
