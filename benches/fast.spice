@@ -19,7 +19,7 @@ rload vbb 0 35k
 .control
 set num_threads=1
 save v(vdd) v(vbb) v(xdut.pck) v(xdut.p1) v(xdut.p2) v(xdut.na) v(xdut.nb) v(xdut.nc) v(xdut.nd) i(vdd) i(vref)
-tran 0.5n 8u 0 5n
+tran 0.5n 8u
 let half = v(vdd)[0]/2
 let tenth = v(vdd)[0]/10
 

@@ -24,7 +24,7 @@ bstep vbb 0 i = v(vbb)*v(stepctl)/35k
 .control
 set num_threads=1
 save v(vdd) v(vbb) v(ready) v(xdut.pck)
-tran 0.5n 26u 0 5n
+tran 0.5n 26u
 
 * WAKE-UP
 * READY must rise with VBB already in the window and stay high to the end

@@ -16,7 +16,7 @@ rref vrefsrc vref 1k
 
 .control
 set num_threads=1
-tran 0.5n 5.1u 0 2n
+tran 0.5n 5.1u
 write pumpdown.raw
 .endc
 .end

@@ -20,7 +20,7 @@ rload vbb 0 1.5meg
 .control
 set num_threads=1
 save v(vdd) v(vbb) i(vref)
-tran 0.5n 4u 0 5n
+tran 0.5n 4u
 meas tran vbb_end avg v(vbb) from=3u to=4u
 meas tran iref avg i(vref) from=3u to=4u
 let vbb_ratio_pct = -100*vbb_end/v(vdd)[0]
