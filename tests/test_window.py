@@ -6,7 +6,7 @@ import pytest
 from conftest import assert_fails, figures, run_tool
 from rawfile import read_raw
 from window import (WindowError, parse_number, recent_inside, settle_time, settle_time_all,
-                    window_mean, window_pp)
+                    window_mean, window_pp, worst_at_rise)
 
 TAU_RISE = 1e-6     # 1 kOhm, 1 nF
 TAU_FALL = 0.5e-6   # 1 kOhm, 0.5 nF
@@ -173,6 +173,10 @@ def test_cli_missing_file(tmp_path):
     ["--raw", "x.raw", "--settle", "rise:0:1", "--mean", "rise:2u:4u", "--name", "m"],
     ["--raw", "x.raw", "--mean", "rise:2u:4u", "--from", "1u", "--name", "m"],
     ["--raw", "x.raw", "--settle", "rise:zero:1", "--name", "m"],
+    ["--raw", "x.raw", "--at-rise", "ready:0.5", "--target", "-0.7", "--name", "m"],
+    ["--raw", "x.raw", "--at-rise", "ready:0.5", "--of", "vbb", "--name", "m"],
+    ["--raw", "x.raw", "--at-rise", "ready", "--of", "vbb", "--target", "-0.7", "--name", "m"],
+    ["--raw", "x.raw", "--mean", "rise:2u:4u", "--of", "vbb", "--name", "m"],
     ["--raw", "x.raw", "--bogus", "1"],
 ])
 def test_cli_usage_errors(arguments):
@@ -230,3 +234,54 @@ def test_cli_recent_joins_the_settle(tmp_path):
     assert figures(out.stdout)["t_ns"] == pytest.approx(29.5, abs=0.6)
     result = run_tool("window.py", "--raw", str(path), "--recent", "latch::-0.9:15n", "--name", "t")
     assert result.returncode == 2 and figures(result.stdout) == {}
+
+
+# VALUE AT RISING EDGES
+def test_at_rise_interpolates_the_rising_crossing():
+    # rises through 0.5 at t = 2.25 and falls through it at t = 6.5; the probed node is 2t
+    t = np.arange(10.0)
+    trigger = np.array([0, 0, 0, 2, 2, 2, 1, 0, 0, 0.0])
+    assert worst_at_rise(t, trigger, 0.5, 2 * t, 0) == pytest.approx(4.5)
+    assert worst_at_rise(t, trigger, 1.5, 2 * t, 0) == pytest.approx(5.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_at_rise_takes_the_value_farthest_from_the_target(order):
+    # three pulses; the probed node holds a different level during each rise
+    t = np.arange(12.0)
+    trigger = np.array([0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0.0])
+    levels = [-0.72, -0.62, -0.69][::order]
+    values = np.repeat(levels, 4)
+    assert worst_at_rise(t, trigger, 0.5, values, -0.7) == pytest.approx(-0.62)
+    levels = [-0.80, -0.62, -0.71][::order]
+    assert worst_at_rise(t, trigger, 0.5, np.repeat(levels, 4), -0.7) == pytest.approx(-0.80)
+
+
+@pytest.mark.parametrize("trigger", [
+    [0, 0, 0, 0.0],     # never high
+    [1, 1, 0, 0.0],     # high from the start, then only falls
+    [0, 0.4, 0.3, 0.0],  # short of the level
+])
+def test_at_rise_without_a_rising_edge_fails(trigger):
+    t = np.arange(4.0)
+    with pytest.raises(WindowError, match="never rises"):
+        worst_at_rise(t, trigger, 0.5, np.zeros(4), 0)
+
+
+def test_cli_at_rise(tmp_path):
+    from conftest import write_raw
+    t = np.arange(0, 100e-9, 1e-9)
+    vbb = -0.01e9 * t
+    ready = np.where((t >= 20.5e-9) & (t < 40.5e-9) | (t >= 70.5e-9), 1.2, 0.0)
+    path = tmp_path / "ready.raw"
+    write_raw(path, t, {"v(vbb)": vbb, "v(ready)": ready})
+    out = run_tool("window.py", "--raw", str(path), "--at-rise", "ready:0.6", "--of", "vbb", "--target", "-0.5",
+                   "--scale", "1e3", "--name", "vbb_ready_mv")
+    assert out.returncode == 0, out.stderr
+    assert figures(out.stdout) == {"vbb_ready_mv": pytest.approx(-205.0)}
+    flat = tmp_path / "flat.raw"
+    write_raw(flat, t, {"v(vbb)": vbb, "v(ready)": np.full_like(t, 1.2)})
+    result = run_tool("window.py", "--raw", str(flat), "--at-rise", "ready:0.6", "--of", "vbb", "--target", "-0.7",
+                      "--name", "vbb_ready_v")
+    assert_fails(result, "never rises")
+    assert result.returncode == 1

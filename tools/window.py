@@ -33,11 +33,15 @@ measurements:
         time-weighted mean of NODE from T0 to T1, times S
   --pp NODE:T0:T1 [--scale S] --name NAME
         peak to peak of NODE from T0 to T1, times S
+  --at-rise NODE:LEVEL --of NODE2 --target V [--scale S] --name NAME
+        NODE2 at every crossing of LEVEL by a rising NODE, interpolated; the
+        value farthest from V, times S. Fails when NODE never rises through
+        LEVEL (a node that starts above LEVEL has not risen).
 
 Numbers take SPICE suffixes (2u, 0.5n, 1meg). Nodes are named as in the raw
 file, with or without v(). The exit status is 1 when a figure cannot be made
 (missing or damaged raw file, missing node, a window outside the run, a node
-that never settles) and 2 for a usage error.
+that never settles or never rises) and 2 for a usage error.
 
 example:
   python3 tools/window.py --raw run/out.raw --settle vbb:-0.75:-0.65 --from 0.1u \\
@@ -139,6 +143,25 @@ def window_pp(t, v, t0, t1):
     return float(values.max() - values.min())
 
 
+def rising_crossings(t, trigger, level):
+    """Times at which trigger crosses level going up, interpolated between samples."""
+    t, trigger = _series(t, trigger)
+    below = trigger < level
+    rises = np.flatnonzero(below[:-1] & ~below[1:])
+    fraction = (level - trigger[rises]) / (trigger[rises + 1] - trigger[rises])
+    return rises, fraction
+
+
+def worst_at_rise(t, trigger, level, values, target):
+    """Of values at every rising crossing of level by trigger, the one farthest from target."""
+    t, values = _series(t, values)
+    rises, fraction = rising_crossings(t, trigger, level)
+    if len(rises) == 0:
+        raise WindowError(f"never rises through {level:.6g}")
+    found = values[rises] + fraction * (values[rises + 1] - values[rises])
+    return float(found[np.argmax(np.abs(found - target))])
+
+
 # COMMAND LINE
 SUFFIXES = [("meg", 1e6), ("mil", 25.4e-6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9),
             ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12)]
@@ -183,7 +206,8 @@ def parse_arguments(arguments):
         option = arguments[position]
         if option in ("-h", "--help"):
             return None, None
-        if option not in ("--raw", "--settle", "--recent", "--from", "--mean", "--pp", "--scale", "--name"):
+        if option not in ("--raw", "--settle", "--recent", "--from", "--mean", "--pp", "--at-rise", "--of",
+                          "--target", "--scale", "--name"):
             raise UsageError(f"unknown argument {option!r}")
         if position + 1 >= len(arguments):
             raise UsageError(f"{option} needs a value")
@@ -206,10 +230,22 @@ def parse_arguments(arguments):
                  parse_number(span)))
         elif option in ("--mean", "--pp"):
             if "kind" in current:
-                raise UsageError(f"{option} follows another --mean or --pp without --name")
+                raise UsageError(f"{option} follows another --mean, --pp or --at-rise without --name")
             node, t0, t1 = _split_spec(option, value)
             current["kind"] = option[2:]
             current["window"] = (node, parse_number(t0), parse_number(t1))
+        elif option == "--at-rise":
+            if "kind" in current:
+                raise UsageError(f"{option} follows another --mean, --pp or --at-rise without --name")
+            node, _, level = value.rpartition(":")
+            if not node or not level:
+                raise UsageError(f"--at-rise expects NODE:LEVEL, got {value!r}")
+            current["kind"] = "at-rise"
+            current["trigger"] = (node, parse_number(level))
+        elif option in ("--of", "--target"):
+            if option[2:] in current:
+                raise UsageError(f"{option} given twice for one measurement")
+            current[option[2:]] = value if option == "--of" else parse_number(value)
         elif option in ("--from", "--scale"):
             if option[2:] in current:
                 raise UsageError(f"{option} given twice for one measurement")
@@ -220,9 +256,14 @@ def parse_arguments(arguments):
             if "settle" in current and "kind" in current:
                 raise UsageError(f"measurement {value!r} mixes --settle with --{current['kind']}")
             if "settle" not in current and "kind" not in current:
-                raise UsageError(f"measurement {value!r} has no --settle, --mean or --pp")
+                raise UsageError(f"measurement {value!r} has no --settle, --mean, --pp or --at-rise")
             if "from" in current and "settle" not in current:
                 raise UsageError(f"--from applies to --settle only (measurement {value!r})")
+            at_rise = current.get("kind") == "at-rise"
+            if at_rise and not ("of" in current and "target" in current):
+                raise UsageError(f"--at-rise needs --of and --target (measurement {value!r})")
+            if not at_rise and ("of" in current or "target" in current):
+                raise UsageError(f"--of and --target apply to --at-rise only (measurement {value!r})")
             current["name"] = value
             measurements.append(current)
             current = {}
@@ -242,6 +283,9 @@ def measure(raw, measurement):
         conditions += [recent_inside(t, raw.vector(node), lo, hi, span)
                        for node, lo, hi, span in measurement.get("recent", [])]
         return (settle_time_all(t, conditions) - measurement.get("from", 0.0)) * scale
+    if measurement["kind"] == "at-rise":
+        node, level = measurement["trigger"]
+        return worst_at_rise(t, raw.vector(node), level, raw.vector(measurement["of"]), measurement["target"]) * scale
     node, t0, t1 = measurement["window"]
     function = window_mean if measurement["kind"] == "mean" else window_pp
     return function(t, raw.vector(node), t0, t1) * scale
