@@ -1,12 +1,15 @@
 * vbbgen start-up from a 2 us supply ramp with every node at 0
 
 .param startmode=1
+.param rstn_release=2u
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 pwl(0 0 2u {vdd})
 vddio vddio 0 pwl(0 0 2u {vdd})
 vmode mode 0 pwl(0 0 2u {vdd*startmode})
-vrstn rstnsrc 0 pwl(0 0 2u 0 2.001u {vdd})
+* RSTN follows the I/O supply once released, so a release during the ramp stays within its rail
+vrstnunit rstnunit 0 pwl(0 0 {rstn_release} 0 {rstn_release+1n} 1)
+brstn rstnsrc 0 v = v(vddio)*v(rstnunit)
 rrstn rstnsrc rstn 1k
 vref vrefsrc 0 {vref}
 rref vrefsrc vref 1k
