@@ -12,6 +12,7 @@ module vbb_ctrl (
     logic mode_meta;
     logic mode_fast;
     logic run;            // first rising CLK edge after reset seen
+    logic pumped;         // a decision since reset has found DEC = 1
     logic ready_clk;
     (* keep *) logic count_run;   // own net, so the prescaler clock gate stays a two-input gate
     logic count_clk;
@@ -33,17 +34,22 @@ module vbb_ctrl (
         end
 
     // READY FLAG
-    // The clock is held high once READY is set, so these two flops stop in both modes.
+    // READY is set by a decision that finds DEC = 0 after one that found DEC = 1, so it rises as VBB
+    // crosses the level going down. A comparator too starved to decide during the supply ramp holds
+    // its power-up DEC = 0, which must not count.
+    // The clock is held high once READY is set, so these three flops stop in both modes.
     // Every clock gate enable below changes just after a rising CLK edge, while CLK is still high.
     assign ready_clk = CLK | READY;
 
     always_ff @(posedge ready_clk or negedge RSTN)
         if (!RSTN) begin
-            run   <= 1'b0;
-            READY <= 1'b0;
+            run    <= 1'b0;
+            pumped <= 1'b0;
+            READY  <= 1'b0;
         end else begin
-            run   <= 1'b1;
-            READY <= run & ~DEC;
+            run    <= 1'b1;
+            pumped <= pumped | (run & DEC);
+            READY  <= pumped & ~DEC;
         end
 
     // RETENTION PRESCALER
