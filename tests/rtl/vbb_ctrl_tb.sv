@@ -35,12 +35,14 @@ module vbb_ctrl_tb;
     logic answer = 1'b1;    // 1 while VBB is above the level
     bit   starved = 1'b0;
     bit   cut     = 1'b0;
+    int   cut_decisions = 0;
     always @(posedge CMPCK) if (!starved) begin
         cut = 1'b0;
         DEC = 1'bx;
         #8 DEC = cut ? 1'bx : answer;
+        if (cut) cut_decisions++;
     end
-    always @(negedge RSTN) if (CMPCK === 1'b1) cut = 1'b1;
+    always @(negedge CMPCK) if (RSTN !== 1'b1) cut = 1'b1;
 
     // SCOREBOARD
     // READY is expected from the first decision with DEC = 0 that follows one with DEC = 1.
@@ -421,6 +423,7 @@ module vbb_ctrl_tb;
         $display("pump_periods = %0d", pumps);
         $display("ready_rises = %0d", ready_rises);
         $display("resets = %0d", resets);
+        $display("cut_decisions = %0d", cut_decisions);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         if (failures != 0 || unknown_outputs != 0) $fatal(1, "vbb_ctrl testbench failed");
