@@ -144,7 +144,7 @@ def window_pp(t, v, t0, t1):
 
 
 def rising_crossings(t, trigger, level):
-    """Times at which trigger crosses level going up, interpolated between samples."""
+    """For every crossing of level by a rising trigger: the sample before it and the fraction of the step."""
     t, trigger = _series(t, trigger)
     below = trigger < level
     rises = np.flatnonzero(below[:-1] & ~below[1:])
