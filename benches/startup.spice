@@ -7,9 +7,15 @@
 vdd vdd 0 pwl(0 0 2u {vdd})
 vddio vddio 0 pwl(0 0 2u {vdd})
 vmode mode 0 pwl(0 0 2u {vdd*startmode})
-* RSTN follows the I/O supply once released, so a release during the ramp stays within its rail
-vrstnunit rstnunit 0 pwl(0 0 {rstn_release} 0 {rstn_release+1n} 1)
-brstn rstnsrc 0 v = v(vddio)*v(rstnunit)
+* A release during the ramp follows the ramp, so RSTN stays within its rail. The default is the
+* source of the start-up rows, unchanged.
+.if (rstn_release < 2u)
+vrstn rstnsrc 0 pwl(0 0 {rstn_release} 0 {rstn_release+1n} {vdd*(rstn_release+1n)/2u} 2u {vdd})
+.elseif (rstn_release == 2u)
+vrstn rstnsrc 0 pwl(0 0 2u 0 2.001u {vdd})
+.else
+vrstn rstnsrc 0 pwl(0 0 {rstn_release} 0 {rstn_release+1n} {vdd})
+.endif
 rrstn rstnsrc rstn 1k
 vref vrefsrc 0 {vref}
 rref vrefsrc vref 1k
