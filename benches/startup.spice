@@ -7,15 +7,9 @@
 vdd vdd 0 pwl(0 0 2u {vdd})
 vddio vddio 0 pwl(0 0 2u {vdd})
 vmode mode 0 pwl(0 0 2u {vdd*startmode})
-* A release during the ramp follows the ramp, so RSTN stays within its rail. The default is the
-* source of the start-up rows, unchanged.
-.if (rstn_release < 2u)
-vrstn rstnsrc 0 pwl(0 0 {rstn_release} 0 {rstn_release+1n} {vdd*(rstn_release+1n)/2u} 2u {vdd})
-.elseif (rstn_release == 2u)
-vrstn rstnsrc 0 pwl(0 0 2u 0 2.001u {vdd})
-.else
-vrstn rstnsrc 0 pwl(0 0 {rstn_release} 0 {rstn_release+1n} {vdd})
-.endif
+* A release during the ramp follows the ramp, so RSTN stays within its rail
+vrstn rstnsrc 0 pwl(0 0 {rstn_release} 0 {rstn_release+1n} {vdd*min(1, (rstn_release+1n)/2u)}
++ {max(2u, rstn_release+2n)} {vdd})
 rrstn rstnsrc rstn 1k
 vref vrefsrc 0 {vref}
 rref vrefsrc vref 1k
