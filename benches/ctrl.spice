@@ -13,10 +13,11 @@ vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 vrstn rstn_src 0 pwl(0 0 262n 0 263n {vdd})
 vmode mode_src 0 pwl(0 0 3220n 0 3221n {vdd})
 
-* DEC is 1 for the first four wake-up decisions and 0 for the fifth, so READY is set at 550n.
-* It is 1 again from the retention decision at 575n on, and alternates 0, 1 every decision
-* from 3325n in fast mode. Every change comes 8n after a falling CLK edge.
-vdec dec_src 0 pwl(0 {vdd} 533n {vdd} 534n 0 583n 0 584n {vdd} 3333n {vdd} 3334n 0
+* DEC holds a power-up 0 through the first wake-up decision, which must not set READY. It is 1
+* for the next three and 0 for the fifth, so READY is set at 550n. It is 1 again from the
+* retention decision at 575n on, and alternates 0, 1 every decision from 3325n in fast mode.
+* Every change comes 8n after a falling CLK edge.
+vdec dec_src 0 pwl(0 0 383n 0 384n {vdd} 533n {vdd} 534n 0 583n 0 584n {vdd} 3333n {vdd} 3334n 0
 + 3383n 0 3384n {vdd} 3433n {vdd} 3434n 0 r=3334n)
 
 xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
@@ -42,7 +43,8 @@ meas tran idd_ret avg i(vctrl) from=700n to=2300n
 let idd_ret_ua = -idd_ret * 1e6
 
 * READY
-* Measured from the RSTN release at 262.5n; the fifth decision ends at 550n.
+* Measured from the RSTN release at 262.5n; the fifth decision ends at 550n. A READY set by the
+* first decision's DEC = 0 would read about 90 ns.
 meas tran t_ready when v(ready)=half rise=1
 let t_ready_ns = (t_ready - 262.5e-9) * 1e9
 

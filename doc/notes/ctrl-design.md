@@ -1,6 +1,6 @@
 # Controller (vbb_ctrl)
 
-The controller turns the comparator's decision into pump periods. It is written in SystemVerilog (rtl/vbb_ctrl.sv), mapped onto sky130_fd_sc_hd by Yosys and simulated at transistor level from the generated SPICE netlist. `make rtl` writes build/rtl/vbb_ctrl.v and build/rtl/vbb_ctrl.spice, and `make rtl-test` runs the Icarus testbench. The mapped block has 25 cells: 8 flops, one latch, 15 gates and a tie cell.
+The controller turns the comparator's decision into pump periods. It is written in SystemVerilog (rtl/vbb_ctrl.sv), mapped onto sky130_fd_sc_hd by Yosys and simulated at transistor level from the generated SPICE netlist. `make rtl` writes build/rtl/vbb_ctrl.v and build/rtl/vbb_ctrl.spice, and `make rtl-test` runs the Icarus testbench. The mapped block has 27 cells: 9 flops, one latch, 16 gates and a tie cell.
 
 ## Ports
 
@@ -14,7 +14,7 @@ The SPICE subcircuit has the ports in this order, with VDD on every cell's VPWR 
 | DEC | input | comparator latch output, 1 pumps; valid from about 8 ns after a falling CLK edge until the next one |
 | PCK | output | pump clock, low at rest |
 | CMPCK | output | comparator clock, high during the CLK low phase of a decided period |
-| READY | output | set by the first decision after reset that finds DEC = 0 |
+| READY | output | set by the first decision after reset that finds DEC = 0 after a decision that found DEC = 1 |
 | VDD, VSS | supply | |
 
 ## Operation
@@ -24,11 +24,23 @@ A decided period starts at a rising CLK edge. CMPCK rises with the falling CLK e
 - Fast mode decides every period.
 - Retention mode decides one period in 16. A ripple divide-by-16 counts CLK, and the period in which the count is 0 is decided.
 - From reset until READY every period is decided, whatever MODE says, because the prescaler is held clear at a count of 0.
-- READY is set at the rising CLK edge that ends the first decision with DEC = 0. After that its clock is held high, so it is cleared only by RSTN.
+- READY is set at the rising CLK edge that ends the first decision with DEC = 0 after a decision with DEC = 1, so it rises as VBB crosses the comparator's level going down. After that its clock is held high, so it is cleared only by RSTN.
 - MODE passes through two flops on CLK. A change to fast clears the prescaler asynchronously, and the next CLK low phase is decided. The first fast decision comes 75 to 125 ns after the MODE edge, within 3 periods.
 - A change to retention releases the prescaler at a count of 0, so the period after the change is decided and the next one 16 periods later.
 
 In reset every register is cleared and PCK, CMPCK and READY are low. The first rising CLK edge after RSTN is released sets `run`, and only then does CMPCK start. This keeps a release in the CLK low phase from cutting a CMPCK pulse short.
+
+## READY
+
+READY means that VBB is in its window. A decision with DEC = 0 is not enough for that, because the comparator cannot be trusted while the supply ramps. With RSTN released in the middle of the VDD ramp, the first decided periods had no finished decision behind them (no full CMPCK pulse, or a comparator too slow to resolve). DEC kept the 0 that its latch powered up with, and the first rule (READY on the first DEC = 0) set READY with VBB near 0 V (see the note READY with RSTN released during the supply ramp).
+
+`pumped` is set by the first decision after reset that finds DEC = 1, and READY needs a later decision with DEC = 0. A DEC = 1 can only come from a comparator that has decided, and the DEC = 0 that follows it marks VBB crossing the level going down. These cases follow:
+
+- A comparator that never decides holds DEC, so it never sets READY. With DEC held at 1 every period pumps.
+- A well that is already below the level at the release (a second reset) waits with READY low until VBB drifts up to the level. Every period is decided meanwhile. In retention VBB drifts up by about 2.8 mV/us (Design review, retention bench row).
+- A decision that is still resolving at the rising CLK edge at low supply can delay `pumped` or READY by one decision, never set it early, because a late DEC = 1 leaves the latch at 1.
+
+The three flops of the READY flag stop once READY is set, so the rule adds no switching current in retention.
 
 ## Registers and clocks
 
@@ -37,7 +49,7 @@ Every clock gate enable changes just after a rising CLK edge while CLK is still 
 | Register | Cell | Clock | Cleared by | Function |
 |---|---|---|---|---|
 | mode_meta, mode_fast | dfrtp_1 | CLK | RSTN | MODE synchroniser |
-| run, READY | dfrtp_1 | ready_clk = CLK or READY | RSTN | first edge after reset, ready flag |
+| run, pumped, READY | dfrtp_1 | ready_clk = CLK or READY | RSTN | first edge after reset, first DEC = 1 decision, ready flag |
 | count[0] | dfrtn_1 | count_clk = not CLK and count_run, falls at the rising CLK edge | count_rstn | prescaler |
 | count[1..3] | dfrtn_1 | falling edge of the previous stage | count_rstn | prescaler |
 | pump | dlrtn_1 | transparent while CLK is low | RSTN | pump clock gate, PCK = CLK and pump |
@@ -46,7 +58,7 @@ count_run is READY and not mode_fast, and count_rstn is RSTN and count_run. The 
 
 These points matter for the timing constraints of the routed block:
 
-- DEC is an input with an input delay from the falling CLK edge. It is captured by the pump latch closing and by READY, both at the rising CLK edge.
+- DEC is an input with an input delay from the falling CLK edge. It is captured by the pump latch closing and by `pumped` and READY, all at the rising CLK edge.
 - count_clk, count[0] to count[2] and ready_clk are generated clocks. count_clk is CLK inverted and gated.
 - MODE and RSTN are asynchronous. A release of RSTN close to a rising CLK edge can make `run` late by one period, which only delays the first decision.
 
@@ -58,18 +70,24 @@ rtl/synth.tcl reads the RTL with `read_verilog -sv`, maps it with the tt 1.8 V L
 
 ## Verification
 
-The Icarus testbench (tests/rtl/vbb_ctrl_tb.sv) drives a comparator model whose DEC is unknown for 8 ns after each rising CMPCK edge. It runs once on the RTL and once on build/rtl/vbb_ctrl.v with the kit's functional cell models and unit delays. It checks:
+The Icarus testbench (tests/rtl/vbb_ctrl_tb.sv) drives a comparator model whose DEC is unknown for 8 ns after each rising CMPCK edge, and stays unknown when RSTN cuts the CMPCK pulse short. The model can also be starved, which holds DEC at a set level through every decision, as a comparator does at low supply. The testbench runs once on the RTL and once on build/rtl/vbb_ctrl.v with the kit's functional cell models and unit delays. A scoreboard predicts PCK and READY at every rising CLK edge from the decisions it has seen. It checks:
 
 - outputs low during reset and no unknown output from one period into reset on,
 - every period decided before READY, in either mode and with MODE changed during wake-up,
-- READY set at the rising CLK edge that ends the first DEC = 0 decision, and never lost,
+- READY set at the rising CLK edge that ends the first DEC = 0 decision after a DEC = 1 decision, never earlier, and never lost,
+- no READY with the well already below the level at the release (up to 40 decisions with DEC = 0) until a DEC = 1 decision,
+- no READY with DEC held at 0 or at 1 from the release (20 to 40 periods, both modes), pumping only with DEC at 1, and READY once the comparator decides again,
 - exactly one decision in 16 periods in retention, and one pump period for each decision with DEC = 1,
-- the first fast decision within 3 periods of a MODE change, for six phases of the change,
+- the first fast decision within 3 periods of a MODE change, for six set phases and eight random ones,
 - no edge on count_clk or ready_clk during 20 periods of fast mode,
 - PCK only in a CLK high phase, CMPCK only in a CLK low phase, no pulse shorter than 20 ns,
-- outputs cleared by RSTN while PCK is high.
+- outputs cleared by RSTN while PCK is high (fast mode and retention) and while CMPCK is high.
 
-The block bench (benches/ctrl.spice) runs the netlist for 4.45 us with CLK through a buf_2 and the other inputs through buf_1, loads of 5 fF on PCK and READY and 8 fF on CMPCK, and a separate supply for the controller. RSTN is released at 262.5 ns in retention mode. DEC is 1 for four wake-up decisions and 0 for the fifth, 1 through retention, and alternates from 3325 ns in fast mode after MODE rises at 3220 ns.
+The last part of the sequence changes the comparator's answer, MODE and RSTN at independent random times (fixed seed) for 120 reset pulses of 0.05 to 150 ns, a quarter of them with PCK high and a quarter with CMPCK high. Throughout it the scoreboard judges every period, a decision gap is never longer than 16 periods, steady fast mode decides every period, and steady retention decides every 16th. The run must see at least 40 READY edges there.
+
+Run against the earlier rule (READY on the first DEC = 0), the bench reports 1989 failed checks. With a `pumped` flag that also samples DEC outside decided periods, it reports unknown outputs.
+
+The block bench (benches/ctrl.spice) runs the netlist for 4.45 us with CLK through a buf_2 and the other inputs through buf_1, loads of 5 fF on PCK and READY and 8 fF on CMPCK, and a separate supply for the controller. RSTN is released at 262.5 ns in retention mode. DEC holds a power-up 0 through the first wake-up decision, is 1 for the next three and 0 for the fifth, 1 through retention, and alternates from 3325 ns in fast mode after MODE rises at 3220 ns. A READY set by the first decision would give a t_ready_ns of about 90.
 
 | Figure | Window | Expected |
 |---|---|---|
@@ -80,13 +98,21 @@ The block bench (benches/ctrl.spice) runs the netlist for 4.45 us with CLK throu
 
 ## Results
 
-`signoff sim signoff/vbbgen.toml ctrl --corner tt,ss_cold,ff_hot`, schematic netlist. The delays were read from the same runs' waveforms.
+`signoff sim signoff/vbbgen.toml ctrl --corner tt,ss_cold,ff_hot`, schematic netlist, with the READY rule of this revision.
 
-| Corner | pck_pulses_fast | pck_pulses_ret | t_ready_ns | idd_ret_ua | CMPCK rise after CLK falls | PCK rise after CLK rises |
-|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 10 | 3 | 289.9 | 1.257 | 0.85 ns | 0.49 ns |
-| ss_cold, 1.1 V, 0 C | 10 | 3 | 294.5 | 1.061 | 3.76 ns | 2.08 ns |
-| ff_hot, 1.3 V, 70 C | 10 | 3 | 288.9 | 1.532 | 0.40 ns | 0.28 ns |
+| Corner | pck_pulses_fast | pck_pulses_ret | t_ready_ns | idd_ret_ua |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 10 | 3 | 290.0 | 1.257 |
+| ss_cold, 1.1 V, 0 C | 10 | 3 | 295.0 | 1.061 |
+| ff_hot, 1.3 V, 70 C | 10 | 3 | 289.0 | 1.532 |
+
+The retention current is that of the first controller to within 1 nA, since the added flop and gate do not switch once READY is set. The delays below were read from the waveforms of the first controller's runs of this bench. The cells on those paths are unchanged.
+
+| Corner | CMPCK rise after CLK falls | PCK rise after CLK rises |
+|---|---|---|
+| tt | 0.85 ns | 0.49 ns |
+| ss_cold | 3.76 ns | 2.08 ns |
+| ff_hot | 0.40 ns | 0.28 ns |
 
 ## Retention current
 
