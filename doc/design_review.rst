@@ -103,3 +103,14 @@ Row names are those of ``signoff/vbbgen.toml``.
        retention and function benches.
      - retention_pump_periods (1 to 3 over the corners) and function_retention_pumps
        (1 to 3).
+   * - RSTN released in the middle of the VDD ramp: the first decided period reads the
+       comparator's power-up DEC = 0, READY rises with VBB near 0 V, and in retention VBB is
+       still at -0.33 to -0.51 V after 9 us. In fast mode the settling time cannot see it.
+     - serious
+     - READY only from a DEC = 0 decision that follows a DEC = 1 decision, so READY rises as
+       VBB crosses the level going down. Own rows for the mid-ramp release and for VBB at every
+       rising edge of READY.
+     - startup_time_midramp (at most 3.63 us), startup_ready_level and
+       startup_ready_level_midramp (-0.734 to -0.689 V), in both modes at every corner, from
+       ``signoff sim`` of the start-up bench before CI. The controller's Icarus bench with a
+       comparator that holds DEC.

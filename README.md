@@ -34,7 +34,7 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 | CLK | input | 20 MHz, 0 to VDD | |
 | MODE | input | 0 to VDD | 1 fast, 0 retention; asynchronous, fast takes effect within 3 CLK periods |
 | RSTN | input | 0 to VDD | active low |
-| READY | output | 0 to VDD | set by the first decision after reset that finds VBB at the level |
+| READY | output | 0 to VDD | set by the first decision after reset that finds VBB at the level once another has found it above; cleared only by RSTN |
 
 ## Results
 
