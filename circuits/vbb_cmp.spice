@@ -1,29 +1,35 @@
 .subckt vbb_cmp CMPCK VMID DEC VDD VSS
 
 * CLOCK INVERTER
-XMCKP ckb CMPCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the two output reset gates
-XMCKN ckb CMPCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCKP ckb CMPCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; drives the two output reset gates only
+XMCKN ckb CMPCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TAIL GATE
-* The tail is switched off as soon as SETB or RSTB falls. T then stops short of VDD, which saves
-* about a fifth of the energy a decision, most of it gate charge of the input pair.
-XMG1 tailg CMPCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND3 pull-ups, tail off within 1 ns
-XMG2 tailg setb  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMG3 tailg rstb  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMG4 tailg CMPCK ng1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; three in series, widened to turn the tail on fast
-XMG5 ng1   setb  ng2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMG6 ng2   rstb  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The tail is switched off as soon as SETB or RSTB falls, before T, P1 and P2 climb to VDD.
+XMG1 tailg CMPCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; NAND3 pull-ups, tail off 0.2 ns after SETB at ff_hot
+XMG2 tailg setb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMG3 tailg rstb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMG4 tailg CMPCK ng1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; three in series, tail on 0.4 ns after CMPCK at ss_cold
+XMG5 ng1   setb  ng2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMG6 ng2   rstb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* TAIL
+* At ss_cold the input pair runs in weak inversion at a few uA and the tail must sit within
+* 50 mV of VDD. At ff_hot the pair draws hundreds of uA, so the series resistor holds T down
+* while the outputs regenerate, which removes most of the channel charge that the pair
+* otherwise takes from T rising to VDD.
+XMT  tailr tailg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; weak inversion at ss_cold, so wide
+XRT  tailr tail  VSS sky130_fd_pr__res_high_po w=0.35 l=3 ; 3.9 kOhm, 3.6 kOhm at ff_hot
 
 * STRONGARM
-* Input pair W*L = 9.0 um^2, 1.95 mV sigma a device. At 0 V common mode and ss_cold the pair runs
-* near threshold, so L=0.3 is kept short for current. Shorter L only adds gate charge.
-XMT  tail tailg VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; tail node at 1.0 V 0.7 ns after turn-on at ss_cold
-XMI1 p1   VMID  tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.3 nf=4 ad=4.35 as=6.53 pd=31.2 ps=46.7 ; 9.0 um^2, 1.95 mV sigma
-XMI2 p2   vrn   tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.3 nf=4 ad=4.35 as=6.53 pd=31.2 ps=46.7
-XMP1 out1 out2  p1   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 9 mV sigma, low Vt for 1.1 V headroom
-XMP2 out2 out1  p2   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1 out1 out2  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; small, least load on the outputs
-XMN2 out2 out1  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Input pair W*L = 8.0 um^2, 2.07 mV sigma a device. L=0.5 loses less current to the ss corner
+* than L=0.3 for the same area, and narrow fingers conduct more in weak inversion.
+XMI1 p1   VMID  tail VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=12 ad=2.32 as=2.71 pd=19.5 ps=22.7 ; 8.0 um^2, 1.33 um fingers
+XMI2 p2   vrn   tail VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=12 ad=2.32 as=2.71 pd=19.5 ps=22.7
+XMP1 out1 out2  p1   VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; mismatch stored on P1 and P2, so small
+XMP2 out2 out1  p2   VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN1 out1 out2  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, least load on the outputs
+XMN2 out2 out1  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * RESET
 * P1 and P2 have no reset switch. They settle through the diode-connected cross pair, which
@@ -39,14 +45,15 @@ XMS2P rstb out1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMS2N rstb out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * NAND SET-RESET LATCH
-XMLA1 DEC  setb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; set path drives DEC directly
-XMLA2 DEC  decb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLA3 DEC  setb na  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; DEC falls after two stages, so wider
-XMLA4 na   decb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMLB1 decb rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; first stage of the DEC-falling path
-XMLB2 decb DEC  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feedback side of the latch
-XMLB3 decb rstb nb  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMLB4 nb   DEC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Kept near minimum. SETB and RSTB are recharged in every reset, and the latch is their largest load.
+XMLA1 DEC  setb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLA2 DEC  decb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLA3 DEC  setb na  VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; two in series
+XMLA4 na   decb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMLB1 decb rstb VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; first stage of the DEC-falling path
+XMLB2 decb DEC  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLB3 decb rstb nb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLB4 nb   DEC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VRN REPLICA
 * Six units parallel to seven, the same units as the divider, so VRN sees the divider's
@@ -73,6 +80,7 @@ XCRL vrn VSS sky130_fd_pr__cap_mim_m3_1 w=28.1 l=31.5
 CWM  VMID VSS 5f
 CWR  vrn  VSS 10f  ; VMID wire in both blocks
 CWT  tail VSS 3f
+CWTR tailr VSS 1f
 CWP1 p1   VSS 2f
 CWP2 p2   VSS 2f
 CWO1 out1 VSS 1f
