@@ -9,21 +9,21 @@ XMCKN ckb CMPCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMG1 tailg CMPCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; NAND3 pull-ups, tail off 0.2 ns after SETB at ff_hot
 XMG2 tailg setb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMG3 tailg rstb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMG4 tailg CMPCK ng1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; three in series, tail on 0.4 ns after CMPCK at ss_cold
+XMG4 tailg CMPCK ng1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; three in series, tail on 0.5 ns after CMPCK at ss_cold
 XMG5 ng1   setb  ng2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMG6 ng2   rstb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * TAIL
-* At ss_cold the input pair runs in weak inversion at a few uA and the tail must sit within
-* 50 mV of VDD. At ff_hot the pair draws hundreds of uA, so the series resistor holds T down
-* while the outputs regenerate, which removes most of the channel charge that the pair
-* otherwise takes from T rising to VDD.
-XMT  tailr tailg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; weak inversion at ss_cold, so wide
+* At ss_cold the input pair runs in weak inversion at a few uA, and every 50 mV lost on the
+* tail halves its current. At ff_hot the pair would draw hundreds of uA, so the series resistor
+* holds T down while the outputs regenerate, which saves most of the channel charge that the
+* pair otherwise takes from T rising to VDD.
+XMT  tailr tailg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; near threshold at ss_cold, so wide
 XRT  tailr tail  VSS sky130_fd_pr__res_high_po w=0.35 l=3 ; 3.9 kOhm, 3.6 kOhm at ff_hot
 
 * STRONGARM
-* Input pair W*L = 8.0 um^2, 2.07 mV sigma a device. L=0.5 loses less current to the ss corner
-* than L=0.3 for the same area, and narrow fingers conduct more in weak inversion.
+* Input pair W*L = 8.0 um^2, 2.07 mV sigma a device. For its area L=0.5 keeps the width, and
+* with it the drain and overlap capacitance, small. Narrow fingers conduct more in weak inversion.
 XMI1 p1   VMID  tail VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=12 ad=2.32 as=2.71 pd=19.5 ps=22.7 ; 8.0 um^2, 1.33 um fingers
 XMI2 p2   vrn   tail VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=12 ad=2.32 as=2.71 pd=19.5 ps=22.7
 XMP1 out1 out2  p1   VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; mismatch stored on P1 and P2, so small
