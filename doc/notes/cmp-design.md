@@ -70,10 +70,11 @@ The first two were run by `signoff sim` with `--at temp=70` and `--at vdd=1.1`, 
 |---|---|---|---|
 | `signoff sim signoff/vbbgen.toml fast --corner ff_hot --samples 0` | efficiency_pct | 36.3 | 36.7 |
 | same | vbb_mean_v | -0.708 | -0.708 |
-| `signoff sim signoff/vbbgen.toml retention --corner tt --samples 0` | retention.idd_avg_ua | 1.75 | 1.70 |
+| `signoff sim signoff/vbbgen.toml retention --corner tt --samples 0` | idd_avg_ua (retention_current) | 1.75 | 1.70 |
 | same | vbb_mean_v | -0.717 | -0.714 |
 | `signoff sim -j 2 --samples 10 signoff/vbbgen.toml fast --corner tt` | vbb_mean_v, 10 mismatch samples | -0.717 to -0.695 | -0.714 to -0.697 |
 | same, without mismatch | efficiency_pct | 41.3 | 42.4 |
+| `signoff sim -j 2 --samples 10 signoff/vbbgen.toml retention --corner tt` | vbb_mean_v, 10 mismatch samples | -0.730 to -0.706 | -0.727 to -0.708 |
 
 The landed figures are those of the last CI run. A copy of the fast deck at ff_hot with a zero-volt source in the comparator's supply gave 2.12 uA for this comparator and 3.09 uA for the landed one over the same 3 to 8 us window. In the loop the comparator costs more than the block bench predicts, for two reasons:
 
@@ -100,7 +101,7 @@ The sample sigma over fixed seeds depends on which draw lands on which device (s
 |---|---|---|
 | 1 to 40 | 5.6 mV | 8.0 mV |
 | 1 to 40, tail resistor listed after the cross pair, so that every other device keeps its draws | 5.6 mV | 6.2 mV |
-| 1 to 200 | 5.7 mV | not run |
+| 1 to 200 | 5.7 mV | 7.1 mV |
 
 The landed note gave 5.8 mV for seeds 1 to 40 from its own copy of the search.
 

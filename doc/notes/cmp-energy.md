@@ -1,10 +1,10 @@
 # Comparator energy
 
-The landed comparator took 0.203 pJ a decision at ff_hot, 3.1 uA at 20 MHz, against a budget of 2 uA (about 0.13 pJ with the idle current). The present one takes 0.124 pJ and 11 nA idle, 1.91 uA at 20 MHz, with tdec_ns of 5.9 ns at ss_cold (`signoff sim signoff/vbbgen.toml cmp`, schematic, see cmp-design).
+The landed comparator took 0.203 pJ a decision at ff_hot, 3.1 uA at 20 MHz, against a budget of 2 uA (about 0.13 pJ with the idle current). The present one takes 0.124 pJ and 11 nA idle, 1.91 uA at 20 MHz, with tdec_ns of 5.9 ns at ss_cold (`signoff sim signoff/vbbgen.toml cmp`, schematic, see cmp-design). Inside the regulating loop of the fast bench at ff_hot it drew 2.12 uA, against 3.09 uA for the landed one, because the loop toggles DEC more often than the block bench does.
 
 ## Where the charge goes
 
-A copy of the comparator with each group of devices on its own supply showed where the 152 fC a decision went at ff_hot in the landed design:
+A copy of the comparator with each group of devices on its own supply, in a short deck with one decision every 800 ns at ff_hot (schematic), showed where the 152 fC a decision went in the landed design:
 
 | Group | Charge |
 |---|---|
