@@ -9,9 +9,11 @@ xcac nc q1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcad nd q2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * PMOS LATCH
-* thin, n-wells on VSS: no terminal pair exceeds VDD; 2 um restores a node in the dead time
-xmlc nc nd vss vss sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmld nd nc vss vss sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* thin, n-wells on VSS: no terminal pair exceeds VDD; 2 um restores a node in the dead time.
+* High Vt: the off device holds the other node at -VDD through a retention idle, and a
+* standard-Vt one leaks 10 nA at ff_hot, which lifts the node by 25 mV/us.
+xmlc nc nd vss vss sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmld nd nc vss vss sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INVERTER A, DRIVES NA (F TRANSFER GATE)
 * thin switch sees VDD at most because the cascode holds its drain near |Vtp|.

@@ -6,7 +6,7 @@ set cascode_w    1      ;# pfet_g5v0d10v5
 set cascode_l    0.5
 set pulldown_w   1.5    ;# nfet_g5v0d10v5 in its own p-well
 set pulldown_l   0.5
-set latch_w      2      ;# pfet_01v8, n-well on VSS
+set latch_w      2      ;# pfet_01v8_hvt, n-well on VSS
 set latch_l      0.15
 
 # KIT SPACINGS
@@ -181,7 +181,7 @@ foreach side {-1 1} a {a b} latch {xmlc xmld} {
     device xms$a sky130_fd_pr__pfet_01v8 $c $row_y w $switch_w l $switch_l {*}$thin
     device xmc$a sky130_fd_pr__pfet_g5v0d10v5 $c $cascode_y w $cascode_w l $cascode_l {*}$thin
     device xmn$a sky130_fd_pr__nfet_g5v0d10v5 $c $pulldown_y w $pulldown_w l $pulldown_l {*}$thin
-    device $latch sky130_fd_pr__pfet_01v8 [expr {$side * $latch_x}] $row_y w $latch_w l $latch_l {*}$thin
+    device $latch sky130_fd_pr__pfet_01v8_hvt [expr {$side * $latch_x}] $row_y w $latch_w l $latch_l {*}$thin
 }
 
 # AUXILIARY CAPACITORS
