@@ -74,8 +74,8 @@ Row names are those of ``signoff/vbbgen.toml``.
      - function: droop 26 mV at tt, 20 mV at ss_cold, 16 mV at ff_hot.
    * - The parasitic npn at each transfer source draws clamping charge from VDD near VBB = 0.
      - minor
-     - The kit's npn_05v5, scaled to the 0.9 um^2 source, is placed in vbb_pump itself, so
-       every bench carries it.
+     - The kit's npn_05v5, scaled to the transfer source, beside the pump at each pump node
+       (circuits/vbb_wells.spice since the layout), so every bench carries it.
      - pumpdown_time: 0.68 us at tt, 1.11 us at ss_cold.
    * - The array's write transistors see about 2.0 V from drain to body at ff_hot.
      - minor
@@ -84,7 +84,7 @@ Row names are those of ``signoff/vbbgen.toml``.
    * - n-wells on VSS drawn inside the deep n-well short VDD to VSS.
      - minor
      - The layout places them outside at the kit's spacing.
-     - Not built yet: the layout and its LVS are pending.
+     - lvs in ``signoff run signoff/vbb_core.toml``: both drawn cells match.
    * - VMID's own capacitance skews the divider's high-frequency ratio; a 0.35 um unit has
        0.95 % mismatch.
      - minor
@@ -93,8 +93,8 @@ Row names are those of ``signoff/vbbgen.toml``.
        level_fast_mismatch.
    * - The kit's MIM has no bottom-plate capacitance, so schematic efficiency reads high.
      - minor
-     - 0.7 % of each MIM as a wire-load capacitor on its bottom plate.
-     - efficiency; after layout, the extracted netlist.
+     - 0.7 % of each MIM as a wire-load capacitor on its bottom plate, until the layout.
+     - efficiency on the extracted pump, whose flying caps carry 31 fF of bottom plate each.
    * - A retention bench that starts at the level passes even if the pump never runs in
        retention or the comparator trips at the wrong level: VBB drifts only 2.8 mV/us.
      - serious
@@ -103,6 +103,41 @@ Row names are those of ``signoff/vbbgen.toml``.
        retention and function benches.
      - retention_pump_periods (1 to 3 over the corners) and function_retention_pumps
        (1 to 3).
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit met every row on the schematic. Its review read the netlists and
+benches, plotted the pump block's waveforms and ran extra cases. The fixes below were run on
+this revision. Row figures are from the CI run of ``.ci/run`` (both configurations), with the
+pump and ECG extracted from their layout and the other blocks from their schematics; other
+runs are named in the row and in the notes of doc/notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Efficiency has no room for extraction: 36.3 % at ff_hot on the schematic, the pump block
+       spending 1.22 units of supply charge per unit into VBB and the comparator 3.1 uA.
+     - serious
+     - Flying caps 3 pF, standard-Vt discharge PMOS with a quarter of the gate charge, 0.5 pF
+       auxiliary caps with smaller drivers, leaner pre-drivers; a comparator with a tail
+       resistor and a longer input pair (0.124 pJ a decision at ff_hot). Per-block split and
+       budgets in doc/notes/efficiency-budget.md.
+     - efficiency: 39.6 % at ff_hot extracted (41.1 % on the schematic, ``signoff sim
+       --schematic``), 39.3 % with fs devices at 70 C and 1.3 V. Pump block supply ratio at
+       ff_hot 1.123 schematic, 1.172 extracted (budget 1.12). Comparator 1.91 uA in its bench,
+       about 2.0 uA in the loop (budget 2 uA).
+   * - The efficiency window holds 35 to 37 pump periods by the phase of the limit cycle.
+     - serious
+     - The fast bench's window runs from the first burst of pump periods after 3 us to the
+       burst start between 7 and 8 us that finds VBB closest to its level at the first, and
+       prints the change of VBB across it.
+     - fast bench in CI: vbb_change_mv -0.07, 0.36 and 0.39 at tt, ss_cold and ff_hot.
    * - RSTN released in the middle of the VDD ramp: the first decided period reads the
        comparator's power-up DEC = 0, READY rises with VBB near 0 V, and in retention VBB is
        still at -0.33 to -0.51 V after 9 us. In fast mode the settling time cannot see it.
@@ -110,7 +145,67 @@ Row names are those of ``signoff/vbbgen.toml``.
      - READY only from a DEC = 0 decision that follows a DEC = 1 decision, so READY rises as
        VBB crosses the level going down. Own rows for the mid-ramp release and for VBB at every
        rising edge of READY.
-     - startup_time_midramp (at most 3.63 us), startup_ready_level and
-       startup_ready_level_midramp (-0.734 to -0.689 V), in both modes at every corner, from
-       ``signoff sim`` of the start-up bench before CI. The controller's Icarus bench with a
-       comparator that holds DEC.
+     - startup_time_midramp: at most 4.38 us (ss_cold, fast mode); startup_ready_level and
+       startup_ready_level_midramp: -0.720 to -0.688 V, both modes, every corner. Releases at
+       0.5, 1, 1.5 and 2 us once outside CI (doc/notes/ready-midramp.md). The controller's
+       Icarus bench with a comparator that holds DEC.
+   * - The drawn cells would hold the npn and well junctions, which LVS cannot compare and
+       Magic does not extract.
+     - serious
+     - vbb_pump and vbb_ecg hold devices only; the pump nodes E and F are ports, and
+       circuits/vbb_wells.spice places the npn and the junctions beside the cells in the top
+       level and in the pump block bench, sized from the drawn wells.
+     - lvs in ``signoff run signoff/vbb_core.toml``: both cells match. Every top-level row runs
+       on the extracted cells with vbb_wells beside them.
+   * - The fast bench probed the transfer NMOS by device name, which extraction renumbers.
+     - serious
+     - Reverse charge moved to a schematic-only bench (benches/pumprev.spice, ``--schematic``);
+       a dead-time figure from port nets in the fast and pump block benches; mida and midb
+       labelled on metal in the ECG for the stress save list.
+     - fast bench dead_time_ns 0.51, 1.36 and 0.21 ns (tt, ss_cold, ff_hot, extracted).
+       pumprev: 0.59, 0.25 and 1.93 fC a period (schematic). The stress rows read the extracted
+       ECG.
+   * - In a skipped period F's transfer NMOS stays on and its lvt discharge PMOS leaks about
+       0.28 uA into VBB at ff_hot.
+     - minor
+     - The standard-Vt discharge PMOS leaks far less. The pump block bench prints the idle
+       current into VBB at -0.70 V.
+     - pumpblk idle_na in ``signoff run signoff/vbb_core.toml``: 0.028, 0.006 and 4.7 nA (tt,
+       ss_cold, ff_hot, extracted).
+   * - CI time: the retention runs are 40 % of about 177 CPU-minutes, and ``tran 0.5n`` caps
+       the step where nothing moves.
+     - minor
+     - A maximum step of 1 to 5 ns was tried and dropped: it let the comparator decide wrongly
+       with 13 mV at its input, and VBB settled at -0.74 to -0.76 V in retention at ss_cold
+       (doc/notes/transient-step.md). Every bench keeps the 0.5 ns step.
+     - CI wall time in the closing figures of this revision (28 minutes on 8 cores).
+   * - With 3 pF flying caps the fast-mode ripple rose to 67 mV at ff_hot and 72 mV with ff
+       devices and high R and C, on the extracted core.
+     - minor
+     - The reservoir is stacked (cap_mim_m3_2 over cap_mim_m3_1), 40 pF in the area of 20 pF.
+     - ripple_fast: 38, 22 and 55 mV.
+   * - The 0.5 pF auxiliary caps let the ECG latch node drift above -0.8 VDD within 7 us of
+       retention idle at ff_hot; start-up in retention then gave no figure for some RSTN
+       releases.
+     - serious
+     - High-Vt latch PMOS (doc/notes/ecg-latch-leakage.md).
+     - startup_time and startup_time_midramp in retention at ff_hot: 2.77 and 2.22 us.
+   * - Magic counts metal over metal inside every MIM as wiring (133 fF across each flying cap),
+       so the extracted pump current reads about 3 % high.
+     - minor
+     - None in the design; a hand run of the tt deck without these capacitors gives 52.2 uA in
+       place of 53.9 uA and a supply ratio of 1.189 in place of 1.183 (doc/notes/core-layout.md).
+     - core_pump_current keeps 22 % of room at ss_cold.
+   * - The corners pair slow devices with low supply and cold only.
+     - minor
+     - Each block bench was run at ss with 1.3 V, ff with 1.1 V, and the passives' corners
+       crossed (doc/notes/crossings.md). No block failed, so no row was added.
+     - Lowest pump current 26.4 uA (ss devices, low R and C); comparator dec_errors 0
+       everywhere.
+   * - Without a VSS substrate tap a missing deep n-well can pass LVS, and a thin-transfer
+       fault whose build leaves the stress save list stale ends in an error, not a catch.
+     - serious
+     - Each drawn cell has a p+ ring on VSS. The thin-transfer patch changes the schematic and
+       the layout script, and its build remakes the layout and the save list.
+     - faults in both configurations: layout_dnw caught by lvs (VBB shorted to the substrate),
+       thin_transfer caught by stress_pumpdown (2.09 V at tt, 2.29 V at ff_hot).

@@ -15,10 +15,11 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 
 | Cell | Source | Contents |
 |---|---|---|
-| vbb_pump | circuits/vbb_pump.spice | two branches of 2.5 pF MIM flying cap, thick transfer NMOS in deep n-well (body on VBB) and thin lvt discharge PMOS; 20 pF reservoir; the parasitic npn of each transfer source |
-| vbb_ecg | circuits/vbb_ecg.spice | PMOS latch on NC and ND, 1 pF auxiliary MIMs, two inverters with a thin switch and a thick cascode in each pull-up and a thick pull-down in an isolated p-well |
+| vbb_pump | circuits/vbb_pump.spice, drawn by layout/vbb_pump.tcl | two branches of 3 pF MIM flying cap (two units each), thick transfer NMOS in deep n-well (body on VBB) and thin discharge PMOS; 40 pF reservoir of stacked MIMs |
+| vbb_ecg | circuits/vbb_ecg.spice, drawn by layout/vbb_ecg.tcl | high-Vt PMOS latch on NC and ND, 0.5 pF auxiliary MIMs, two inverters with a thin switch and a thick cascode in each pull-up and a thick pull-down in an isolated p-well |
+| vbb_wells | circuits/vbb_wells.spice | not a drawn cell: the parasitic npn of each transfer source and the well junctions of the drawn cells, which neither the MOS models nor the extraction carry |
 | vbb_clkdrv | circuits/vbb_clkdrv.spice | non-overlap phases from PCK; dead time from a replica of the ECG pull-down; flying-cap and auxiliary-cap drivers |
-| vbb_cmp | circuits/vbb_cmp.spice | StrongARM with a PMOS input pair at 0 V common mode, NAND latch, replica of VMID's impedance on the second input |
+| vbb_cmp | circuits/vbb_cmp.spice | StrongARM with a PMOS input pair at 0 V common mode and a resistor in its tail, NAND latch, replica of VMID's impedance on the second input |
 | vbb_div | circuits/vbb_div.spice | 6 + 7 res_xhigh_po units of 0.5 MOhm from VREF to VBB, compensated with MIMs |
 | vbb_ctrl | rtl/vbb_ctrl.sv | mode synchroniser, ripple divide-by-16, pump clock gate, comparator clock, READY; synthesised to sky130_fd_sc_hd and simulated as transistors |
 | vbbgen | circuits/vbbgen.spice | top level |
@@ -38,31 +39,61 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) in the CI run of `signoff run signoff/vbbgen.toml` on this revision, at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, high R and C) and ff_hot (1.3 V, 70 C, low R and C). The mismatch rows use 10 fixed-seed samples at tt. The specification holds pump-down time and efficiency to the extracted core, so those two rows are met on the schematic only.
+The figures below come from a CI run (`.ci/run` on a clean clone, which runs `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of this revision's circuits, layout scripts, benches and configurations, at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, high R and C) and ff_hot (1.3 V, 70 C, low R and C). The pump and the ECG are simulated from their drawn layout, extracted with capacitance only. The clock driver, comparator, divider and controller are simulated from their schematics with estimated wire loads, so signoff marks every row "met on the schematic". The mismatch rows use 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Pump-down to -0.70 V within 50 mV (us) | at most 4 | 0.68 | 1.11 | 0.63 |
-| Largest voltage on a 1.8 V device, pump-down (V) | at most 1.95 | 1.62 | 1.49 | 1.82 |
-| Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.703 | -0.697 | -0.708 |
-| Same, 10 mismatch samples (V) | -0.75 to -0.65 | -0.717 to -0.695 | | |
-| Ripple, fast mode, 20 uA (mV) | at most 80 | 51 | 29 | 46 |
-| Efficiency, 35 kOhm (%) | at least 35 | 41.3 | 42.9 | 36.3 |
-| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.717 | -0.710 | -0.721 |
-| Same, 10 mismatch samples (V) | -0.75 to -0.65 | -0.730 to -0.706 | | |
-| Retention supply current (uA) | at most 3 | 1.75 | | |
-| Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 2.97 / 2.82 | 3.78 / 3.28 | 2.87 / 2.77 |
-| Largest voltage on a 1.8 V device, start-up (V) | at most 1.95 | 1.56 | 1.40 | 1.66 |
-| Whole sequence, worst level error (mV) | at most 50 | 17.6 | 12.5 | 25.9 |
-| Unregulated \|VBB\|/VDD, 1 uA (%), stretch | at least 90 | | 97.5 | |
+| Pump-down to -0.70 V within 50 mV (us) | at most 4 | 0.78 | 1.51 | 0.66 |
+| Largest voltage on a 1.8 V device, pump-down (V) | at most 1.95 | 1.63 | 1.60 | 1.69 |
+| Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.705 | -0.699 | -0.706 |
+| Same, 10 mismatch samples (V) | -0.75 to -0.65 | -0.714 to -0.700 | | |
+| Ripple, fast mode, 20 uA (mV) | at most 80 | 38 | 22 | 55 |
+| Efficiency, 35 kOhm (%) | at least 35 | 43.6 | 44.4 | 39.6 |
+| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.717 | -0.710 | -0.719 |
+| Same, 10 mismatch samples (V) | -0.75 to -0.65 | -0.726 to -0.706 | | |
+| Retention supply current (uA) | at most 3 | 1.53 | | |
+| Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 3.07 / 2.92 | 4.48 / 3.73 | 2.87 / 2.77 |
+| Largest voltage on a 1.8 V device, start-up (V) | at most 1.95 | 1.87 | 1.33 | 1.64 |
+| Whole sequence, worst level error (mV) | at most 50 | 16.4 | 9.0 | 21.0 |
+| Unregulated \|VBB\|/VDD, 1 uA (%), stretch | at least 90 | | 96.3 | |
 
-The model, logic and flow rows are not built yet and stand in signoff/pending with the layout, the planned faults and the datasheet.
+Rows of our own, same run:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Start-up, RSTN released at 1 us of the ramp, fast / retention (us) | at most 6 | 2.72 / 2.57 | 4.38 / 3.63 | 2.37 / 2.22 |
+| VBB at every rising edge of READY, release at 2 us (V) | -0.75 to -0.65 | -0.704 / -0.714 | -0.688 / -0.693 | -0.701 / -0.711 |
+| Same, release at 1 us (V) | -0.75 to -0.65 | -0.703 / -0.714 | -0.691 / -0.701 | -0.720 / -0.711 |
+| Pump periods in the retention window | at least 1 | 1 | 2 | 2 |
+| Pump periods in the retention phase of the whole sequence | at least 1 | 1 | 2 | 2 |
+| Pump current into VBB at -0.70 V, drawn core alone (uA) | at least 24 | 53.9 | 29.3 | 63.5 |
+
+The 1.87 V of stress_startup at tt sits on an inner node of the comparator's tail gate in one decision, and is an artefact of the 0.5 ns time step: the same deck with a 0.1 ns step, or with reltol=1e-4, reads 1.46 V there (worst device the discharge PMOS). See doc/notes/transient-step.md.
+
+Planted faults, both caught in the same run: a pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate) and thin-oxide transfer NMOS in schematic and layout (stress_pumpdown reads 2.09 V at tt and 2.29 V at ff_hot).
+
+The model, logic and flow rows are not built yet and stand in signoff/pending with the other two planned faults and the datasheet.
+
+The CI run took 28 minutes (1683 s) on 8 cores. Rerun alone on an idle machine, the top-level decks cost 15 to 19 CPU-s per simulated microsecond at tt with the drawn cells extracted (pumpdown 18.8, fast 17.0, retention 14.2, start-up 15.2, function 14.5), so the sign-off's simulations come to about 155 CPU-minutes.
+
+## Drawn core
+
+| Cell | Size (um) | Area (um^2) |
+|---|---|---|
+| vbb_pump | 129.4 x 124.3 | 16079 |
+| vbb_ecg | 53.5 x 23.1 | 1234 |
+
+Both cells are DRC clean in the kit's KLayout deck and in Magic, and match their schematics in LVS (`signoff run signoff/vbb_core.toml`). The pump, with the twelve stacked reservoir units below and the four flying-cap units, the transfer pair and the discharge pair above:
+
+![vbb_pump](doc/img/vbb_pump.png)
+
+doc/notes/core-layout.md describes the floorplan, the wells and the extracted capacitance.
 
 ## Use
 
-The project needs the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Icarus Verilog), the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Icarus Verilog, Magic), the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Set up and build (the controller netlist and the benches' save list, in build/):
+Set up and build (the controller netlist, the benches' save list and the GDS of the drawn cells, in build/):
 
     python3 -m pip install -r requirements.txt && make
 
@@ -70,7 +101,7 @@ Run the tests and the sign-off, then print the pending list:
 
     make check
 
-`make check` runs the Icarus testbench of the controller on the RTL and on the mapped gates, the pytest tests of the measurement scripts in tools/, and `signoff run signoff/vbbgen.toml`. One bench at one corner runs with `signoff sim signoff/vbbgen.toml BENCH --corner tt --samples 0`.
+`make check` runs the Icarus testbench of the controller on the RTL and on the mapped gates, the pytest tests of the measurement scripts in tools/, `signoff run signoff/vbb_core.toml` (DRC, LVS and extraction of the drawn pump and ECG, and the pump block bench on them) and `signoff run signoff/vbbgen.toml` (every row of the specification, with the drawn cells extracted). One bench at one corner runs with `signoff sim signoff/vbbgen.toml BENCH --corner tt --samples 0`, and on the schematic with `--schematic`. `make layout-png` renders the drawn cells into doc/img/ (KLayout's Python module).
 
 ## Layout of the project
 
@@ -78,8 +109,9 @@ Run the tests and the sign-off, then print the pending list:
 |---|---|
 | circuits/ | hand-written SPICE of every analog block and the top level |
 | rtl/ | the controller and its synthesis script |
+| layout/ | the Magic scripts that draw vbb_pump and vbb_ecg, and the GDS renderer |
 | benches/ | ngspice testbenches, the gain-cell array load model and the common device-under-test wrapper |
-| tools/ | measurement scripts (raw-file reader, settling and window figures, device stress) and the netlist writer |
-| tests/ | pytest tests of the scripts, their own decks in tests/cases, and the controller's Icarus testbench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and design notes |
+| tools/ | measurement scripts (raw-file reader, settling and window figures, device stress), the controller's netlist writer and the writer of the 256-device array |
+| tests/ | pytest tests of the scripts, their own decks in tests/cases, the controller's Icarus testbench, and the planted faults in tests/faults |
+| signoff/ | the sign-off configurations (vbbgen.toml, and vbb_core.toml for the drawn cells), the locked limits and the pending list |
+| doc/ | the design review table, design notes and the rendered layouts |

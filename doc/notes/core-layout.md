@@ -17,7 +17,7 @@ Pump, mirrored about the vertical axis (E left, F right):
 
 ECG, mirrored about the vertical axis (inverter A and xmlc left, B and xmld right):
 
-- One thin-oxide row at the bottom holds the switches (one n-well on VDD) and, outside them, the latch PMOS (n-wells on VSS).
+- One thin-oxide row at the bottom holds the switches (one n-well on VDD) and, outside them, the high-Vt latch PMOS (n-wells on VSS).
 - The deep n-well block above it holds the cascodes under the pull-downs. A cascode makes its n-well a thick-oxide well, which may hold no thin device (diff/tap.21), so the switches cannot share it.
 - The auxiliary caps stand left and right, with their via strips facing outwards.
 - Each half has five metal 2 lines (output, switch node, own latch node, input, other latch node). NC and ND cross on metal 3 between the thin row and the deep n-well, and tap their top plates on metal 4 there.
@@ -81,6 +81,8 @@ Magic also counts the plates' own metals across each MIM as wiring (metal 4 over
 The row core_pump_current (min 24 uA) holds at every corner. The supply ratio rises by 4 to 8 %. That is about what the extracted wiring above takes each period (about 180 fC at tt, 40 % of it on P1 and P2). The dead time shrinks by up to 0.5 ns (ss_cold), most likely because NA and NB reach their latch nodes later under the extracted load, which the driver's replica does not see.
 
 Against the extracted one-layer layout (53.97, 30.92 and 63.55 uA, supply ratio 1.181, 1.290 and 1.171), ipump_ua fell by about 0.15 % and supply_ratio rose by 0.002 to 0.003 at each corner. That matches the slightly larger loads on E and P1 above. The bench holds VBB at -0.70 V through 100 Ohm, so it cannot show what the larger reservoir does to the ripple. The fast-mode ripple is a top-level figure and was not simulated for this note.
+
+With the high-Vt ECG latch (see ecg-latch-leakage), the CI run of `signoff run signoff/vbb_core.toml` gave ipump_ua 53.88, 29.25 and 63.47, supply_ratio 1.183, 1.344 and 1.172, dead_time_ns 0.91, 1.98 and 0.45, and idle_na 0.028, 0.0057 and 4.67 at tt, ss_cold and ff_hot. The latch clamps its node more slowly at ss_cold, which costs 1.6 uA of pump current there.
 
 The pump block bench gets the clock driver by including its schematic beside the wells file. A configuration that lists vbb_clkdrv as a cell drops that copy and supplies its own.
 

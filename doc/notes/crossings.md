@@ -17,14 +17,14 @@ benches/pumpblk.spice from `signoff sim signoff/vbb_core.toml pumpblk`, VBB held
 
 | Run | ipump_ua | supply_ratio | residual (mV) | latch low (V) | dead_time_ns | idle_na |
 |---|---|---|---|---|---|---|
-| ss_cold | 30.87 | 1.293 | 98.7 | -1.06 | 2.23 | 0.006 |
-| ff_hot | 63.48 | 1.173 | 7.9 | -1.22 | 0.46 | 4.72 |
-| ss, 1.3 V | 70.45 | 1.151 | 49.1 | -1.20 | 1.06 | 0.006 |
-| ff, 1.1 V | 39.47 | 1.234 | 19.3 | -0.99 | 0.75 | 4.70 |
-| ss, low R and C | 27.94 | 1.321 | 91.8 | -0.99 | 2.22 | 0.006 |
-| ff, high R and C | 76.89 | 1.143 | 15.2 | -1.19 | 0.46 | 4.71 |
+| ss_cold | 29.25 | 1.344 | 105.4 | -0.99 | 1.98 | 0.006 |
+| ff_hot | 63.47 | 1.172 | 7.9 | -1.17 | 0.45 | 4.67 |
+| ss, 1.3 V | 70.43 | 1.151 | 49.2 | -1.19 | 1.05 | 0.006 |
+| ff, 1.1 V | 39.47 | 1.234 | 19.3 | -0.99 | 0.74 | 4.67 |
+| ss, low R and C | 26.38 | 1.368 | 100.2 | -0.97 | 1.89 | 0.006 |
+| ff, high R and C | 76.88 | 1.143 | 15.3 | -1.19 | 0.45 | 4.67 |
 
-The lowest pump current is 27.9 uA, with ss devices and low MIM capacitance, against the 20.2 uA that fast mode needs. The dead time stays positive (0.46 ns at the least), and the latch nodes reach at least 90 % of VDD below 0.
+The lowest pump current is 26.4 uA, with ss devices and low MIM capacitance, against the 20.2 uA that fast mode needs. The dead time stays positive (0.45 ns at the least), and the latch nodes reach at least 88 % of VDD below 0.
 
 ## Comparator (schematic)
 
@@ -58,6 +58,6 @@ The efficiency row is tightest at ff_hot, so we also ran the fast bench with sf 
 
 | Run | efficiency_pct | vbb_mean_v | vbb_ripple_mv |
 |---|---|---|---|
-| ff_hot (`signoff sim`) | 39.52 | -0.7066 | 55.1 |
-| sf, 70 C, 1.3 V | 40.07 | -0.7084 | 51.7 |
-| fs, 70 C, 1.3 V | 39.33 | -0.7075 | 51.1 |
+| ff_hot (CI run) | 39.60 | -0.7060 | 55.1 |
+| sf, 70 C, 1.3 V | 40.03 | -0.7082 | 49.5 |
+| fs, 70 C, 1.3 V | 39.34 | -0.7079 | 51.6 |

@@ -34,25 +34,25 @@ Changes that did not pay: a 5 fF replica load (0.002 of the ratio, for less dead
 
 ## Result
 
-Supply current at ff_hot, fast bench (20 uA load), each block on its own supply, averaged over the bench's window of whole limit cycles. The first column is the first circuit's schematic. The two others are this revision, on the schematic (`signoff sim ... fast --corner ff_hot --schematic`) and with the pump and ECG extracted (`signoff sim ... fast --corner ff_hot`), split by hand on a copy of each deck.
+Supply current at ff_hot, fast bench (20 uA load), each block on its own supply, averaged over the bench's window of whole limit cycles. The first column is the first circuit's schematic. The two others are this revision, on the schematic (`signoff sim ... fast --corner ff_hot --schematic`) and with the pump and ECG extracted (`signoff sim ... fast --corner ff_hot`), split by hand on a copy of each deck; the efficiency_pct of the last column is the CI run's, whose window the split copy shares.
 
 | Block | First circuit (uA) | Schematic (uA) | Extracted (uA) |
 |---|---|---|---|
-| clock driver (with the flying caps) | 25.5 | 23.38 | 24.34 |
-| ECG | 0.4 | 0.23 | 0.28 |
+| clock driver (with the flying caps) | 25.5 | 23.38 | 24.27 |
+| ECG | 0.4 | 0.23 | 0.27 |
 | comparator | 3.1 | 2.04 | 1.98 |
-| controller | 1.1 | 1.11 | 1.07 |
+| controller | 1.1 | 1.11 | 1.06 |
 | VREF | 0.24 | 0.24 | 0.24 |
-| in all | 30.1 | 26.99 | 27.91 |
-| efficiency_pct | 36.3 | 41.15 | 39.52 |
+| in all | 30.1 | 26.99 | 27.82 |
+| efficiency_pct | 36.3 | 41.15 | 39.60 |
 
 Against the budgets:
 
 | Budget | Target | Schematic | Extracted |
 |---|---|---|---|
-| pump block supply ratio, pump block bench at ff_hot | 1.12 | 1.123 | 1.173 |
+| pump block supply ratio, pump block bench at ff_hot | 1.12 | 1.123 | 1.172 |
 | comparator at 20 MHz, ff_hot | 2 uA | 1.91 uA in its bench, 2.04 uA in the loop | 1.98 uA in the loop |
-| controller | about 1.4 uA | 1.11 uA | 1.07 uA (cells not extracted) |
-| efficiency at ff_hot | 40 % | 41.15 % | 39.52 % |
+| controller | about 1.4 uA | 1.11 uA | 1.06 uA (cells not extracted) |
+| efficiency at ff_hot | 40 % | 41.15 % | 39.60 % |
 
-The pump block's ratio meets its budget on the schematic only, and the extracted wiring adds 0.05. Most of that is the flying caps' bottom plates, 31 fF each in metal 3 over substrate (see core-layout), which the plan had put at 17 fF. The efficiency keeps 4.5 points over the limit on the extracted core at ff_hot, and 4.3 points at the worst skewed corner (fs at 70 C and 1.3 V, 39.33 %, see crossings).
+The pump block's ratio meets its budget on the schematic only, and the extracted wiring adds 0.05. Most of that is the flying caps' bottom plates, 31 fF each in metal 3 over substrate (see core-layout), which the plan had put at 17 fF. The efficiency keeps 4.6 points over the limit on the extracted core at ff_hot, and 4.3 points at the worst skewed corner (fs at 70 C and 1.3 V, 39.34 %, see crossings).

@@ -92,3 +92,36 @@ The READY rule therefore needs these two properties of the comparator, and the c
 
 - DEC = 1 holds through any decision that does not find VMID below VRN,
 - a decision that the reset cuts short shows on DEC only after CMPCK has fallen.
+
+## Final design
+
+The runs above were made before the pump, the ECG and the comparator were reworked for efficiency and before the pump and ECG were drawn. We repeated them on the final revision, with the drawn cells extracted and the high-Vt ECG latch (`signoff sim signoff/vbbgen.toml startup --corner tt,ss_cold,ff_hot --at startmode=0,1 --at rstn_release=0.5u,1u,1.5u,2u --samples 0`). Every run set READY with VBB in its window, within 4.48 us of the start of the ramp. A first pass with the standard-Vt latch failed at ff_hot in retention (see ecg-latch-leakage).
+
+| Corner | Mode | Release (us) | t_ready_us | vbb_ready_v | vmax_thin_v |
+|---|---|---|---|---|---|
+| tt | retention | 0.5 | 2.57 | -0.714 | 1.61 |
+| tt | fast | 0.5 | 2.72 | -0.703 | 1.86 |
+| tt | retention | 1 | 2.57 | -0.714 | 1.61 |
+| tt | fast | 1 | 2.72 | -0.703 | 1.86 |
+| tt | retention | 1.5 | 2.57 | -0.709 | 1.59 |
+| tt | fast | 1.5 | 2.72 | -0.699 | 1.86 |
+| tt | retention | 2 | 2.92 | -0.714 | 1.71 |
+| tt | fast | 2 | 3.07 | -0.704 | 1.87 |
+| ss_cold | retention | 0.5 | 3.63 | -0.701 | 1.27 |
+| ss_cold | fast | 0.5 | 4.38 | -0.691 | 1.34 |
+| ss_cold | retention | 1 | 3.63 | -0.701 | 1.27 |
+| ss_cold | fast | 1 | 4.38 | -0.691 | 1.34 |
+| ss_cold | retention | 1.5 | 3.63 | -0.701 | 1.27 |
+| ss_cold | fast | 1.5 | 4.38 | -0.691 | 1.34 |
+| ss_cold | retention | 2 | 3.73 | -0.693 | 1.30 |
+| ss_cold | fast | 2 | 4.48 | -0.688 | 1.33 |
+| ff_hot | retention | 0.5 | 2.22 | -0.711 | 1.53 |
+| ff_hot | fast | 0.5 | 2.37 | -0.720 | 1.61 |
+| ff_hot | retention | 1 | 2.22 | -0.711 | 1.53 |
+| ff_hot | fast | 1 | 2.37 | -0.720 | 1.61 |
+| ff_hot | retention | 1.5 | 2.37 | -0.723 | 1.54 |
+| ff_hot | fast | 1.5 | 2.47 | -0.708 | 1.64 |
+| ff_hot | retention | 2 | 2.77 | -0.711 | 1.64 |
+| ff_hot | fast | 2 | 2.87 | -0.701 | 1.64 |
+
+The comparator's low-supply bench was also repeated with the reworked comparator (`signoff sim signoff/vbbgen.toml cmp_hold --corner tt,ss_cold,ff_hot --at vdd=0.6,0.7,0.8,0.9,1.0 --at vbbset=0,-0.4,-0.65 --samples 0`, schematic). DEC = 1 held in all 45 cases (dec_hold at least 0.987). It first decides at 0.9 V at tt, 0.8 V at ss_cold and ff_hot, and at ss_cold 0.9 V with VBB at -0.65 V a late decision is cut by the reset (dec_set 0.78), as before.
