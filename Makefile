@@ -51,7 +51,7 @@ PYTHON_EXE ?= python3
 
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_OUT)/%.gds)
 
-$(LAYOUT_OUT)/%.gds: layout/%.tcl
+$(LAYOUT_OUT)/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(LAYOUT_OUT)
 	rm -f $@
 	cd $(LAYOUT_OUT) && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1

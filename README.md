@@ -109,7 +109,7 @@ Run the tests and the sign-off, then print the pending list:
 |---|---|
 | circuits/ | hand-written SPICE of every analog block and the top level |
 | rtl/ | the controller and its synthesis script |
-| layout/ | the Magic scripts that draw vbb_pump and vbb_ecg, and the GDS renderer |
+| layout/ | the Magic scripts that draw vbb_pump and vbb_ecg, their shared paint procedures (draw.tcl), and the GDS renderer |
 | benches/ | ngspice testbenches, the gain-cell array load model and the common device-under-test wrapper |
 | tools/ | measurement scripts (raw-file reader, settling and window figures, device stress), the controller's netlist writer and the writer of the 256-device array |
 | tests/ | pytest tests of the scripts, their own decks in tests/cases, the controller's Icarus testbench, and the planted faults in tests/faults |
