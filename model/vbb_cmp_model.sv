@@ -1,0 +1,31 @@
+// Clocked comparator as a switching point at VMID and a decision delay.
+`timescale 1ns / 1ps
+module vbb_cmp_model #(
+    parameter real V_SWITCH   = 0.0,       // VMID at which DEC changes, V
+    parameter real T_DECIDE   = 3.0,       // CMPCK to DEC, ns
+    parameter real Q_DECISION = 60e-15,    // supply charge a decision, C
+    parameter real VDD_MIN    = 0.7        // below it the latch does not resolve, V
+) (
+    input  logic CMPCK,
+    input  real  vmid,
+    input  real  vdd,
+    output logic DEC,      // 1 while VBB is above the level, so pump
+    output real  q_supply
+);
+
+    real sample;
+
+    initial begin
+        DEC      = 1'b0;   // the latch powers up deciding "deep enough"
+        q_supply = 0.0;
+    end
+
+    // The input is sampled on the rising edge, and the latch resolves T_DECIDE later.
+    // A starved comparator keeps its last decision.
+    always @(posedge CMPCK) if (vdd >= VDD_MIN) begin
+        sample   = vmid;
+        q_supply = q_supply + Q_DECISION;
+        #(T_DECIDE) DEC = sample > V_SWITCH;
+    end
+
+endmodule
