@@ -4,7 +4,7 @@ KIT_HD   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL_OUT  = build/rtl
 CTRL_PORTS = CLK,MODE,RSTN,DEC,PCK,CMPCK,READY,VDD,VSS
 
-.PHONY: all rtl rtl-test saves layout layout-png test signoff check
+.PHONY: all rtl rtl-test saves layout layout-png model-params test signoff check
 
 all: rtl saves layout
 
@@ -63,6 +63,13 @@ layout-png: $(LAYOUT_CELLS:%=doc/img/%.png)
 doc/img/%.png: $(LAYOUT_OUT)/%.gds layout/gds_png.py
 	mkdir -p doc/img
 	$(PYTHON_EXE) layout/gds_png.py $< $@
+
+# MODEL PARAMETERS
+# The logic bench runs the model with the parameters that the model bench fits at tt.
+model-params: all
+	signoff sim signoff/vbbgen.toml model --corner tt
+	mkdir -p model/params
+	sed "1s/\.\( Do not edit\)/ (make model-params).\1/" build/signoff/vbbgen.sim.model/spec/model/tt/vbb_params.svh > model/params/tt.svh
 
 # TESTS AND SIGN-OFF
 test: rtl-test
