@@ -1,4 +1,4 @@
-// Model runs of the generator: pump-down in fast mode, and retention averages.
+// Model runs of the generator: pump-down in fast mode, and steady averages in either mode.
 `timescale 1ns / 1ps
 module vbbgen_run;
 
@@ -60,6 +60,7 @@ module vbbgen_run;
 
     // RUNS
     string  run;
+    integer mode_pick;
     real    t_start;
     real    t_span;
     real    q_start;
@@ -79,12 +80,15 @@ module vbbgen_run;
             #5100;
         end
 
-        // retention at 5 nA, averaged over 10 ms once the start is 100 us behind
-        else if (run == "retention") begin
-            MODE    = 1'b0;
-            r_load  = 0.7 / 5e-9;
-            t_start = 100e3;
-            t_span  = 10e6;
+        // steady operation in either mode, averaged over a span once the start is behind
+        else if (run == "steady") begin
+            if (!$value$plusargs("mode=%d", mode_pick)) $fatal(1, "no +mode given");
+            if (!$value$plusargs("r_load=%f", r_load)) $fatal(1, "no +r_load given");
+            if (!$value$plusargs("settle_us=%f", t_start)) $fatal(1, "no +settle_us given");
+            if (!$value$plusargs("span_us=%f", t_span)) $fatal(1, "no +span_us given");
+            MODE    = mode_pick[0];
+            t_start = 1e3 * t_start;
+            t_span  = 1e3 * t_span;
             #(t_start);
             averaging = 1'b1;
             vbb_last  = vbb;

@@ -155,6 +155,13 @@ def fit(figures, vdd):
     }
 
 
+def pumpdown_time(time, vbb):
+    """Settling time from the RSTN release, or None for a well that ends the run outside its window."""
+    if not WINDOW[0] <= vbb[-1] <= WINDOW[1]:
+        return None
+    return window.settle_time(time, vbb, *WINDOW) - RELEASE
+
+
 # MODEL RUNS
 def model_runs(folder, vdd, vref):
     sources = [ROOT / "model" / name for name in ("vbb_pump_model.sv", "vbb_cmp_model.sv", "vbb_div_model.sv",
@@ -180,7 +187,7 @@ def model_runs(folder, vdd, vref):
         raise BenchError("the model's pump-down trace is empty or cut")
     time = [float(value) * 1e-9 for value in trace[0::2]]
     vbb = [float(value) for value in trace[1::2]]
-    t_model = window.settle_time(time, vbb, *WINDOW) - RELEASE
+    t_model = pumpdown_time(time, vbb)
 
     retention = model_fit.parse_figures(run("+run=retention"),
                                         ["vbb_mean_v", "idd_mean_ua", "pump_periods", "decisions", "ready"])
@@ -204,7 +211,7 @@ def main():
             figures = {name: future.result() for name, future in futures.items()}
 
         raw = read_raw(folder / "pumpdown.raw")
-        t_transistor = window.settle_time(raw.time, raw.vector("vbb"), *WINDOW) - RELEASE
+        t_transistor = pumpdown_time(raw.time, raw.vector("vbb"))
 
         params = fit(figures, vdd)
         model_fit.write_params(folder / "vbb_params.svh", params,
@@ -214,9 +221,14 @@ def main():
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"pumpdown_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.3f}")
-    print(f"t_pumpdown_model_us = {t_model * 1e6:.4f}")
-    print(f"t_pumpdown_transistor_us = {t_transistor * 1e6:.4f}")
+    # A pump-down that never reaches the window leaves the agreement without a figure, so its row fails.
+    if t_model is not None and t_transistor is not None:
+        print(f"pumpdown_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.3f}")
+    for name, value in (("model", t_model), ("transistor", t_transistor)):
+        if value is None:
+            print(f"model_bench: the {name} pump-down ends outside the window", file=sys.stderr)
+        else:
+            print(f"t_pumpdown_{name}_us = {value * 1e6:.4f}")
     print(f"iret_10ms_ua = {retention['idd_mean_ua']:.4f}")
     print(f"vbb_ret_10ms_v = {retention['vbb_mean_v']:.5f}")
     print(f"ret_pump_periods = {retention['pump_periods']:.0f}")
