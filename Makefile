@@ -75,3 +75,10 @@ signoff: all
 check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# STOCK FLOW
+# The controller placed and routed by OpenROAD-flow-scripts, outputs in build/flow
+.PHONY: flow
+
+flow:
+	python3 flow/flow.py

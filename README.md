@@ -72,7 +72,7 @@ The 1.87 V of stress_startup at tt sits on an inner node of the comparator's tai
 
 Planted faults, both caught in the same run: a pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate) and thin-oxide transfer NMOS in schematic and layout (stress_pumpdown reads 2.09 V at tt and 2.29 V at ff_hot).
 
-The model, logic and flow rows are not built yet and stand in signoff/pending with the other two planned faults and the datasheet.
+The model and logic rows are not built yet and stand in signoff/pending with the other two planned faults and the datasheet.
 
 The CI run took 28 minutes (1683 s) on 8 cores. Rerun alone on an idle machine, the top-level decks cost 15 to 19 CPU-s per simulated microsecond at tt with the drawn cells extracted (pumpdown 18.8, fast 17.0, retention 14.2, start-up 15.2, function 14.5), so the sign-off's simulations come to about 155 CPU-minutes.
 
@@ -115,3 +115,35 @@ Run the tests and the sign-off, then print the pending list:
 | tests/ | pytest tests of the scripts, their own decks in tests/cases, the controller's Icarus testbench, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (vbbgen.toml, and vbb_core.toml for the drawn cells), the locked limits and the pending list |
 | doc/ | the design review table, design notes and the rendered layouts |
+
+## Controller through the stock flow
+
+`make flow` (or `python3 flow/flow.py`) takes rtl/vbb_ctrl.sv through OpenROAD-flow-scripts from $FLOW_HOME on sky130hd, from synthesis to the routed and extracted block, with every output in build/flow (in $SIGNOFF_DIR when signoff runs it as the bench `flow`). flow/config.mk sets up the design on a 50 x 50 um die and repairs it at two corners, ss_n40C_1v28 (slow) and ff_n40C_1v95 (fast), with a hold margin of 0.1 ns. flow/vbb_ctrl.sdc holds the constraints and a 5 % derate (0.95 early, 1.05 late), and is read both by the flow and by the final timing. After routing, the script reads the routed block and its SPEF in one OpenROAD session for each corner, with only that corner's Liberty loaded, and prints the figures.
+
+| Clock | Defined on | Source |
+|---|---|---|
+| CLK | port CLK | 50 ns |
+| ready_clk | output of the CLK or READY gate | CLK, combinational |
+| count_clk | output of the prescaler clock gate | CLK, combinational, inverted |
+| PCK | port PCK | CLK, combinational |
+| CMPCK | port CMPCK | CLK, combinational, inverted |
+| count0 to count2 | Q of each prescaler stage, once the clock tree is built | falling edges of the stage before |
+
+Results of `signoff sim signoff/vbbgen.toml flow` on this revision:
+
+| Figure | Limit | slow | fast | Worst |
+|---|---|---|---|---|
+| Routing violations (detailed-route DRC and antenna nets) | at most 0 | | | 0 (0 + 0) |
+| Setup slack (ns) | at least 0 | 6.270 | 9.649 | 6.270 |
+| Hold slack (ns) | at least 0 | 1.722 | 0.140 | 0.140 |
+
+The worst setup path is the pump latch's output into the PCK gate, which the latch reaches by borrowing after DEC arrives 15 ns after the falling CLK edge. The worst hold path is mode_meta to mode_fast at the fast corner. One run took 63 to 72 s of wall time and 74 to 88 CPU-s (two threads at most) on the shared machine.
+
+Notes on the constraints:
+
+- OpenSTA infers no clock gating check behind a generated clock, so each of the four clock gate enables is bound by a maximum delay of half a period. Their hold side (an enable that changes before the clock edge reaches its gate) is not checked.
+- The pump latch's own check reads zero slack while it borrows, so the figure skips a latch check that is met and takes the margin from the path that leaves the latch.
+- Neither the slow nor the fast view is at the generator's 1.1 to 1.3 V supply. The kit characterises nothing below 1.28 V.
+- The flow's own DRC and LVS were not run. Its routing report and antenna check are the only physical checks here.
+
+The design notes Comparator clock gate marked dont_touch stops the clock tree, Port buffers rename the clock gate enables, Clock gate enables and the borrowing pump latch, and Removal checks on the prescaler reset describe the traps met on the way.
