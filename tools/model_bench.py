@@ -41,7 +41,9 @@ BLOCKS = {
 
 WINDOW = (-0.75, -0.65)   # pump-down window around -0.70 V
 RELEASE = 100e-9          # RSTN release in both pump-down runs
+PERIOD = 50e-9            # CLK
 T_TRANSFER_NS = 5.0
+LOADS_UA = (2, 5, 10, 15, 20, 25, 30)   # fast-mode loads of the model's load sweep
 MINUTES = 25
 
 
@@ -176,12 +178,13 @@ def model_runs(folder, vdd, vref):
     def run(*arguments):
         result = subprocess.run(["vvp", "-n", str(compiled), f"+vdd={vdd}", f"+vref={vref}", *arguments],
                                 cwd=folder, capture_output=True, text=True, timeout=MINUTES * 60)
-        (folder / f"model_{arguments[0][5:]}.log").write_text(result.stdout + result.stderr)
+        tag = next((value[5:] for value in arguments if value.startswith("+log=")), arguments[0][5:])
+        (folder / f"model_{tag}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "ERROR" in result.stdout + result.stderr:
             raise BenchError(f"model {arguments[0]} failed:\n" + result.stdout + result.stderr)
         return result.stdout
 
-    run("+run=pumpdown", "+trace=model_pumpdown.txt")
+    run("+run=pumpdown", "+trace=model_pumpdown.txt", "+log=pumpdown")
     trace = (folder / "model_pumpdown.txt").read_text().split()
     if len(trace) < 4 or len(trace) % 2:
         raise BenchError("the model's pump-down trace is empty or cut")
@@ -189,11 +192,21 @@ def model_runs(folder, vdd, vref):
     vbb = [float(value) for value in trace[1::2]]
     t_model = pumpdown_time(time, vbb)
 
-    retention = model_fit.parse_figures(run("+run=retention"),
-                                        ["vbb_mean_v", "idd_mean_ua", "pump_periods", "decisions", "ready"])
+    steady_names = ["vbb_mean_v", "idd_mean_ua", "pump_periods", "decisions", "ready"]
+    retention = model_fit.parse_figures(
+        run("+run=steady", "+mode=0", f"+r_load={0.7 / 5e-9:.6g}", "+settle_us=100", "+span_us=10000"),
+        steady_names)
     if retention["ready"] != 1:
         raise BenchError("the model did not set READY in retention")
-    return t_model, retention
+
+    # fast mode against the load current, for the datasheet
+    loads = {}
+    for load_ua in LOADS_UA:
+        loads[load_ua] = model_fit.parse_figures(
+            run("+run=steady", "+mode=1", f"+r_load={0.7 / (load_ua * 1e-6):.6g}", "+settle_us=10",
+                "+span_us=40", f"+log=load_{load_ua}ua"),
+            steady_names)
+    return t_model, retention, loads
 
 
 def main():
@@ -216,7 +229,7 @@ def main():
         params = fit(figures, vdd)
         model_fit.write_params(folder / "vbb_params.svh", params,
                                f"the block runs at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}")
-        t_model, retention = model_runs(folder, vdd, vref)
+        t_model, retention, loads = model_runs(folder, vdd, vref)
     except (BenchError, model_fit.FitError, window.WindowError, RawFileError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -232,6 +245,18 @@ def main():
     print(f"iret_10ms_ua = {retention['idd_mean_ua']:.4f}")
     print(f"vbb_ret_10ms_v = {retention['vbb_mean_v']:.5f}")
     print(f"ret_pump_periods = {retention['pump_periods']:.0f}")
+    for load_ua, figures in loads.items():
+        vbb = figures["vbb_mean_v"]
+        efficiency = 100 * vbb * vbb / (0.7 / (load_ua * 1e-6)) / (vdd * figures["idd_mean_ua"] * 1e-6)
+        print(f"load_{load_ua}ua_vbb_v = {vbb:.5f}")
+        print(f"load_{load_ua}ua_efficiency_pct = {efficiency:.3f}")
+
+    # supply charge of a pumped period at -0.70 V, and of a skipped one in each mode
+    pumped = params["SUPPLY_RATIO"] * params["C_PUMP"] * (vdd - params["V_LOSS"] - 0.7) + params["C_SWITCH"] * vdd
+    idle = params["I_IDLE"] + params["I_CMP_IDLE"]
+    print(f"q_pumped_pc = {pumped * 1e12:.4f}")
+    print(f"q_skipped_fast_pc = {(idle + params['I_CTRL_FAST']) * PERIOD * 1e12:.5f}")
+    print(f"q_skipped_ret_pc = {(idle + params['I_CTRL_RET']) * PERIOD * 1e12:.5f}")
     for name, value in params.items():
         unit, scale = UNITS[name]
         print(f"fit_{name.lower()}{unit} = {value * scale:.6g}")
