@@ -4,7 +4,7 @@ KIT_HD   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL_OUT  = build/rtl
 CTRL_PORTS = CLK,MODE,RSTN,DEC,PCK,CMPCK,READY,VDD,VSS
 
-.PHONY: all rtl rtl-test saves layout layout-png model-params test signoff check
+.PHONY: all rtl rtl-test saves layout layout-png model-params datasheet-plots test signoff check
 
 all: rtl saves layout
 
@@ -70,6 +70,12 @@ model-params: all
 	signoff sim signoff/vbbgen.toml model --corner tt
 	mkdir -p model/params
 	sed "1s/\.\( Do not edit\)/ (make model-params).\1/" build/signoff/vbbgen.sim.model/spec/model/tt/vbb_params.svh > model/params/tt.svh
+
+# DATASHEET CURVES
+# From the last sign-off run's spec folder and the sweeps of make sweeps
+datasheet-plots:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q -r requirements-doc.txt
+	python3 tools/datasheet_plots.py --spec build/signoff/vbbgen/spec --sweeps build/sweeps --out doc/img
 
 # TESTS AND SIGN-OFF
 test: rtl-test

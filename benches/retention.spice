@@ -22,6 +22,7 @@ rload vbb 0 140meg
 set num_threads=1
 save v(vdd) v(vbb) v(ready) v(xdut.pck) i(vdd) i(vref)
 tran 0.5n 22u
+write retention.raw
 
 * LEVEL, 16 us window after 6 us of settling
 meas tran vbb_mean_v avg v(vbb) from=6u to=22u
