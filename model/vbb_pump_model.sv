@@ -3,6 +3,7 @@
 module vbb_pump_model #(
     parameter real C_PUMP       = 3.0e-12,  // effective flying capacitance, F
     parameter real V_LOSS       = 0.2,      // transfer and discharge losses, V
+    parameter real Q_MAX        = 5.0e-12,  // most a period can move in its two half periods, C
     parameter real SUPPLY_RATIO = 1.1,      // supply charge per unit of charge out of VBB
     parameter real C_SWITCH     = 0.8e-12,  // switched capacitance a pumped period, F
     parameter real I_IDLE_WELL  = 0.0,      // into VBB with PCK low, A
@@ -18,10 +19,12 @@ module vbb_pump_model #(
 
     // PERIOD CHARGE
     // Each pumped period moves C_PUMP (VDD - V_LOSS - |VBB|) out of the well, half on each
-    // PCK edge, because the two branches transfer in turn.
+    // PCK edge, because the two branches transfer in turn. With the well shallow the transfer
+    // runs out of time before the flying cap settles, so the charge levels off at Q_MAX.
     function automatic real period_charge(input real supply, input real well);
         real charge;
         charge = C_PUMP * (supply - V_LOSS + well);
+        if (charge > Q_MAX) charge = Q_MAX;
         return charge > 0.0 ? charge : 0.0;
     endfunction
 

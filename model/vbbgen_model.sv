@@ -3,6 +3,7 @@
 module vbbgen_model #(
     parameter real C_PUMP       = 3.0e-12,
     parameter real V_LOSS       = 0.2,
+    parameter real Q_MAX        = 5.0e-12,
     parameter real SUPPLY_RATIO = 1.1,
     parameter real C_SWITCH     = 0.8e-12,
     parameter real I_IDLE_WELL  = 0.0,
@@ -54,7 +55,7 @@ module vbbgen_model #(
         cmp (.CMPCK, .vmid, .vdd, .DEC, .q_supply(q_cmp));
 
     // PUMP PATH
-    vbb_pump_model #(.C_PUMP(C_PUMP), .V_LOSS(V_LOSS), .SUPPLY_RATIO(SUPPLY_RATIO), .C_SWITCH(C_SWITCH),
+    vbb_pump_model #(.C_PUMP(C_PUMP), .V_LOSS(V_LOSS), .Q_MAX(Q_MAX), .SUPPLY_RATIO(SUPPLY_RATIO), .C_SWITCH(C_SWITCH),
                      .I_IDLE_WELL(I_IDLE_WELL), .I_IDLE(I_IDLE), .T_TRANSFER(T_TRANSFER))
         pump (.PCK, .vdd, .vbb, .q_out, .q_supply(q_pump));
 

@@ -6,27 +6,38 @@ from model_fit import FitError
 
 
 # PUMP LAW
+def pump_charge(vbb, c_pump, v_loss, q_max, vdd):
+    return np.minimum(c_pump * (vdd - v_loss + np.asarray(vbb)), q_max)
+
+
 def test_pump_law_known_answer():
-    vbb = np.array([-0.1, -0.3, -0.5, -0.7, -0.9])
-    charge = 3e-12 * (1.2 - 0.15 + vbb)
-    c_pump, v_loss = model_fit.fit_pump(vbb, charge, 1.2)
-    assert c_pump == pytest.approx(3e-12, rel=1e-9)
-    assert v_loss == pytest.approx(0.15, abs=1e-9)
+    vbb = np.array([-0.1, -0.25, -0.4, -0.55, -0.7, -0.85])
+    charge = pump_charge(vbb, 4e-12, 0.05, 3e-12, 1.2)
+    c_pump, v_loss, q_max = model_fit.fit_pump(vbb, charge, 1.2)
+    assert c_pump == pytest.approx(4e-12, rel=1e-9)
+    assert v_loss == pytest.approx(0.05, abs=1e-9)
+    assert q_max == pytest.approx(3e-12, rel=1e-9)
 
 
 def test_pump_law_catches_factor_two_and_sign():
-    vbb = np.array([-0.1, -0.4, -0.7])
-    c_pump, v_loss = model_fit.fit_pump(vbb, 6e-12 * (1.2 - 0.15 + vbb), 1.2)
-    assert c_pump == pytest.approx(6e-12, rel=1e-9)
+    vbb = np.array([-0.1, -0.4, -0.7, -0.9])
+    c_pump, v_loss, _ = model_fit.fit_pump(vbb, 8e-12 * (1.2 - 0.15 + vbb), 1.2)
+    assert c_pump == pytest.approx(8e-12, rel=1e-9)
     assert v_loss == pytest.approx(0.15, abs=1e-9)
     with pytest.raises(FitError, match="does not fall"):
         model_fit.fit_pump(vbb, 3e-12 * (1.2 - 0.15 - vbb), 1.2)
 
 
-def test_pump_law_leaves_out_clipped_levels():
+def test_pump_law_levels_in_any_order():
+    vbb = np.array([-0.85, -0.1, -0.55, -0.25, -0.7, -0.4])
+    c_pump, v_loss, q_max = model_fit.fit_pump(vbb, pump_charge(vbb, 4e-12, 0.05, 3e-12, 1.2), 1.2)
+    assert (c_pump, v_loss, q_max) == (pytest.approx(4e-12), pytest.approx(0.05), pytest.approx(3e-12))
+
+
+def test_pump_law_leaves_out_levels_that_do_not_deliver():
     vbb = np.array([-0.2, -0.5, -0.8, -1.1, -1.3])
     charge = np.maximum(2e-12 * (1.1 - 0.1 + vbb), 0.0)
-    c_pump, v_loss = model_fit.fit_pump(vbb, charge, 1.1)
+    c_pump, v_loss, _ = model_fit.fit_pump(vbb, charge, 1.1)
     assert c_pump == pytest.approx(2e-12, rel=1e-9)
     assert v_loss == pytest.approx(0.1, abs=1e-9)
 

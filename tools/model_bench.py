@@ -49,7 +49,7 @@ MINUTES = 25
 
 # printed name suffix and scale of each fitted parameter
 UNITS = {
-    "C_PUMP": ("_pf", 1e12), "V_LOSS": ("_v", 1), "SUPPLY_RATIO": ("", 1), "C_SWITCH": ("_pf", 1e12),
+    "C_PUMP": ("_pf", 1e12), "V_LOSS": ("_v", 1), "Q_MAX": ("_pc", 1e12), "SUPPLY_RATIO": ("", 1), "C_SWITCH": ("_pf", 1e12),
     "I_IDLE_WELL": ("_na", 1e9), "I_IDLE": ("_na", 1e9), "T_TRANSFER": ("_ns", 1), "V_SWITCH": ("_mv", 1e3),
     "T_DECIDE": ("_ns", 1), "Q_DECISION": ("_fc", 1e15), "I_CMP_IDLE": ("_na", 1e9), "RATIO": ("", 1),
     "R_DIV": ("_mohm", 1e-6), "I_CTRL_FAST": ("_ua", 1e6), "I_CTRL_RET": ("_ua", 1e6), "C_WELL": ("_pf", 1e12),
@@ -129,7 +129,7 @@ def fit(figures, vdd):
     vbb = [pump[f"vbb_{level}"] for level in levels]
     charge = [pump[f"q_pump_pc_{level}"] * 1e-12 for level in levels]
     supply = [pump[f"q_supply_pc_{level}"] * 1e-12 for level in levels]
-    c_pump, v_loss = model_fit.fit_pump(vbb, charge, vdd)
+    c_pump, v_loss, q_max = model_fit.fit_pump(vbb, charge, vdd)
     ratio, fixed = model_fit.fit_supply(charge, supply)
     array_vbb = [-0.9, -0.6, -0.3, 0.0]
     array_current = [well[f"array_pa_{code}"] * 1e-12 for code in ("09", "06", "03", "00")]
@@ -138,6 +138,7 @@ def fit(figures, vdd):
     return {
         "C_PUMP": c_pump,
         "V_LOSS": v_loss,
+        "Q_MAX": q_max,
         "SUPPLY_RATIO": ratio,
         "C_SWITCH": fixed / vdd,
         "I_IDLE_WELL": pump["idle_well_na"] * 1e-9,
@@ -252,7 +253,8 @@ def main():
         print(f"load_{load_ua}ua_efficiency_pct = {efficiency:.3f}")
 
     # supply charge of a pumped period at -0.70 V, and of a skipped one in each mode
-    pumped = params["SUPPLY_RATIO"] * params["C_PUMP"] * (vdd - params["V_LOSS"] - 0.7) + params["C_SWITCH"] * vdd
+    charge = min(params["C_PUMP"] * (vdd - params["V_LOSS"] - 0.7), params["Q_MAX"])
+    pumped = params["SUPPLY_RATIO"] * charge + params["C_SWITCH"] * vdd
     idle = params["I_IDLE"] + params["I_CMP_IDLE"]
     print(f"q_pumped_pc = {pumped * 1e12:.4f}")
     print(f"q_skipped_fast_pc = {(idle + params['I_CTRL_FAST']) * PERIOD * 1e12:.5f}")

@@ -51,20 +51,24 @@ def fit_line(x, y):
     return float(slope), float(intercept)
 
 
-def fit_pump(vbb, charge, vdd):
-    """C_PUMP and V_LOSS of q = C_PUMP (VDD - V_LOSS + VBB), from the charge a period at held VBB levels.
+def fit_pump(vbb, charge, vdd, deep=3):
+    """C_PUMP, V_LOSS and Q_MAX of q = min(C_PUMP (VDD - V_LOSS + VBB), Q_MAX), from the charge a period at held VBB.
 
-    Points at which the pump no longer delivers (q <= 0) are left out, because the law clips there.
+    Near VBB = 0 the transfer cannot finish within its half period, so the charge levels off at Q_MAX.
+    The line is fitted to the deepest levels that still deliver, where the voltage sets the charge.
     """
     vbb = np.asarray(vbb, dtype=float)
     charge = np.asarray(charge, dtype=float)
-    delivering = charge > 0
-    if np.count_nonzero(delivering) < 2:
+    if vbb.ndim != 1 or vbb.shape != charge.shape:
+        raise FitError("levels and charges must be 1-D and of equal length")
+    delivering = np.flatnonzero(charge > 0)
+    if len(delivering) < 2:
         raise FitError("the pump delivers charge at fewer than two levels")
-    slope, intercept = fit_line(vbb[delivering], charge[delivering])
+    deepest = delivering[np.argsort(vbb[delivering])[:max(2, deep)]]
+    slope, intercept = fit_line(vbb[deepest], charge[deepest])
     if slope <= 0:
         raise FitError(f"the charge a period does not fall as VBB deepens (slope {slope:.3g} F)")
-    return slope, vdd - intercept / slope
+    return slope, vdd - intercept / slope, float(np.max(charge))
 
 
 def fit_supply(charge, supply):
