@@ -1,0 +1,55 @@
+# Real-number model
+
+The model in model/ is the generator written as charge balances on VBB, around the controller's own RTL (rtl/vbb_ctrl.sv). It runs 10 ms of retention in Icarus in about 8 s, where the transistor bench needs hours. One block is one file:
+
+| Module | Law | Parameters |
+|---|---|---|
+| vbb_pump_model | each pumped period moves q = min(C_PUMP (VDD - V_LOSS - \|VBB\|), Q_MAX) out of the well, half after each PCK edge; its supply charge is SUPPLY_RATIO q + C_SWITCH VDD | C_PUMP, V_LOSS, Q_MAX, SUPPLY_RATIO, C_SWITCH, I_IDLE, I_IDLE_WELL |
+| vbb_cmp_model | DEC = VMID > V_SWITCH, sampled on the rising CMPCK edge and valid T_DECIDE later; Q_DECISION of supply charge a decision; no decision below VDD_MIN | V_SWITCH, T_DECIDE, Q_DECISION, I_CMP_IDLE |
+| vbb_div_model | VMID = VREF - RATIO (VREF - VBB), and (VREF - VBB)/R_DIV into the well | RATIO, R_DIV |
+| vbb_well_model | C_WELL dVBB/dt = I_div + I_load + I_IDLE_WELL + I_ARRAY + G_ARRAY \|VBB\| - I_pump | C_WELL, I_ARRAY, G_ARRAY |
+| vbbgen_model | the blocks and vbb_ctrl; the clock overhead I_CMP_IDLE + I_IDLE + I_CTRL (I_CTRL_RET while the prescaler runs, else I_CTRL_FAST) | I_CTRL_FAST, I_CTRL_RET |
+
+Near VBB = 0 the transfer cannot finish within its half period, so the charge a period levels off. At ss_cold it is 2.66 pC at -0.11 V and 2.61 pC at -0.26 V, then falls by 3.6 pF for every volt deeper. A single line through all six levels put V_LOSS at -0.25 V there, which no pump can have. With the ceiling Q_MAX the line is fitted to the three deepest levels only, and V_LOSS comes out within 25 mV of zero at every corner. That agrees with the unregulated row, in which the pump reaches 96 % of VDD at 1 uA. The ECG drives the transfer gates over the full 2VDD, so the pump loses almost no voltage.
+
+T_TRANSFER (5 ns) and VDD_MIN (0.7 V) are set by hand, not fitted. The fitted currents and charges hold at the corner's own supply. Only the pump law carries VDD.
+
+## Fit
+
+`python3 tools/model_bench.py` is the command of the bench named model in signoff/vbbgen.toml. At each corner it runs six block decks through the corner's header and configured netlists (so vbb_pump and vbb_ecg are the extracted ones), three at a time, in its own run folder:
+
+| Deck | Gives |
+|---|---|
+| model/decks/pump.spice | charge and supply charge a period with VBB held at six levels from -0.11 to -0.85 V, then both idle currents |
+| model/decks/cmp.spice | VMID at the switching point (bisection over VBB from -1.1 to -0.3 V, read at VMID so it holds for any divider), decision time with about 1 mV of overdrive, decision charge and idle current |
+| model/decks/div.spice | ratio at -0.9 and -0.5 V (they must agree within 1 %, or the resistors found a false operating point), current, resistance |
+| model/decks/ctrl.spice | controller current in retention frames and in fast mode, every period skipped |
+| model/decks/well.spice | capacitance on VBB at 1 MHz with every load in place; the array's leakage at four levels |
+| benches/pumpdown.spice | the transistor pump-down, for the comparison |
+
+tools/model_fit.py fits the laws by least squares and writes the parameters as a SystemVerilog header (vbb_params.svh), then the bench compiles the model and runs a pump-down and 10 ms of retention at 5 nA after 100 us of settling. The leakage deck keeps ngspice's default gmin, as the top-level benches do, so I_ARRAY holds about 1 pA of simulator conductance at tt.
+
+## Results
+
+From `signoff sim signoff/vbbgen.toml model --corner C` for each corner, at commit "Pump law with a transfer-time ceiling", vbb_pump and vbb_ecg extracted and the other blocks on their schematics:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pump-down, transistors (us) | 0.777 | 1.511 | 0.658 |
+| pump-down, model (us) | 0.775 | 1.475 | 0.675 |
+| agreement (%, at most 15) | 0.19 | 2.36 | 2.60 |
+| retention supply current, 10 ms (uA) | 1.55 | 1.33 | 2.02 |
+| retention level, 10 ms (V) | -0.713 | -0.707 | -0.716 |
+| C_PUMP (pF) | 5.44 | 3.56 | 5.35 |
+| V_LOSS (mV) | 0.6 | -23 | 1.3 |
+| Q_MAX (pC) | 5.57 | 2.66 | 6.12 |
+| supply charge, pumped period at -0.70 V (pC) | 3.20 | 1.96 | 3.75 |
+| supply charge, skipped period, fast / retention (fC) | 35 / 60 | 31 / 51 | 50 / 80 |
+| V_SWITCH at VMID (mV) | -0.24 | -0.17 | -0.25 |
+| T_DECIDE (ns) | 2.6 | 5.9 | 1.5 |
+| C_WELL (pF) | 99.7 | 105.2 | 94.3 |
+| I_IDLE_WELL (nA) | 0.027 | 0.001 | 4.67 |
+
+The transistor retention bench reads 1.53 uA and -0.717 V at tt over its 16 us window. The model's fast-mode efficiency at 20 uA is 44.9 / 45.4 / 40.9 %, against 43.6 / 44.4 / 39.6 % on the transistors with the core extracted. The model reads 1 to 1.3 points high. We have not traced the difference to a block, and the model is not used for that row.
+
+With the divider's 6 and 7 units exchanged (tests/faults/divider_units.patch) the divider deck returns a ratio of 0.538 and the model holds retention at -0.532 V at tt, so model_retention_level fails. Neither pump-down then reaches the window, and the agreement row gets no figure.
