@@ -4,7 +4,7 @@ KIT_HD   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL_OUT  = build/rtl
 CTRL_PORTS = CLK,MODE,RSTN,DEC,PCK,CMPCK,READY,VDD,VSS
 
-.PHONY: all rtl rtl-test saves layout layout-png model-params test signoff check
+.PHONY: all rtl rtl-test logic saves layout layout-png model-params test signoff check
 
 all: rtl saves layout
 
@@ -31,6 +31,11 @@ rtl-test: $(RTL_OUT)/vbb_ctrl.v
 		tests/rtl/vbb_ctrl_tb.sv $(RTL_OUT)/vbb_ctrl.v \
 		$(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
 	vvp -n $(RTL_OUT)/test/gates.vvp
+
+# LOGIC BENCH
+# The controller around the model, and the testbench above as the reset test, in build/logic
+logic: $(RTL_OUT)/vbb_ctrl.v
+	python3 tools/logic_bench.py
 
 # BENCH SAVE LIST
 # Every net a thin device touches in the top-level benches, for the stress post script

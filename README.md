@@ -72,9 +72,41 @@ The 1.87 V of stress_startup at tt sits on an inner node of the comparator's tai
 
 Planted faults, both caught in the same run: a pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate) and thin-oxide transfer NMOS in schematic and layout (stress_pumpdown reads 2.09 V at tt and 2.29 V at ff_hot).
 
-The model, logic and flow rows are not built yet and stand in signoff/pending with the other two planned faults and the datasheet.
+The model and flow rows are not built yet and stand in signoff/pending with the divider fault and the datasheet. The logic rows are given under Controller logic bench.
 
 The CI run took 28 minutes (1683 s) on 8 cores. Rerun alone on an idle machine, the top-level decks cost 15 to 19 CPU-s per simulated microsecond at tt with the drawn cells extracted (pumpdown 18.8, fast 17.0, retention 14.2, start-up 15.2, function 14.5), so the sign-off's simulations come to about 155 CPU-minutes.
+
+## Controller logic bench
+
+benches/vbb_logic_tb.sv runs the controller inside the real-number model of the generator (model/, with the parameters fitted at tt), so DEC comes from the model's comparator watching the model's VBB. CLK is 20 MHz, VREF 0.6 V and VDD 1.2 V, and the load follows MODE (35 kOhm in fast mode, 140 MOhm in retention). The bench counts a failure, with its time, whenever one of these rules is broken:
+
+- READY rises only with VBB between -0.75 and -0.65 V and with VDD settled, within 6 us of the start of a ramp or 25 us of a release with the supply up, and it falls only with RSTN.
+- In steady retention (MODE, load and READY unchanged for 36 periods) there is exactly one decision in every 16 periods.
+- With MODE high there is a decision in every period from the third falling CLK edge after MODE rises or RSTN is released.
+- A period that follows a decision with DEC = 1 has one PCK pulse as wide as the CLK high phase, and every other period has none. PCK is high only with CLK high, CMPCK only with CLK low, and no CMPCK pulse is shorter than 40 % of the period.
+- VBB stays in its window in steady operation in both modes.
+
+The sequence starts with 16 power cycles. In each the supply is off for 1 us with the well bled to 0 V, then ramps from 0 to 1.2 V in 2 us, and RSTN is released anywhere from the start of the ramp to 0.4 us after its end (and pulsed again in a third of the cycles). Every second cycle switches the supply off just after a decision that found DEC = 1, because the model's comparator keeps that decision through the off time (design note "The model's comparator through a power cycle"). Then come 150 us of retention, 30 us of fast mode, and 300 resets and MODE changes at pseudo-random moments (seed 41). A pulse that RSTN cuts short is not counted (design note "Reset runts on PCK and CMPCK"). The bench also fails if a kind of check ran too rarely to mean anything, and ends with `failures = N`.
+
+The reset test is the controller testbench of `make rtl-test` (tests/rtl/vbb_ctrl_tb.sv), whose unknown_outputs counts x or z on PCK, CMPCK and READY once reset is applied. tools/logic_bench.py compiles and runs both benches on the RTL and on the mapped gates with the kit's functional models, adds up each figure over the two views, and prints failures and unknown_outputs (and ideal_failures, the controller testbench's own checks). It is the bench `logic` of signoff/vbbgen.toml, and `make logic` runs it by hand into build/logic.
+
+`signoff sim signoff/vbbgen.toml logic` printed `failures=0, unknown_outputs=0, ideal_failures=0` and met logic_bench and logic_reset. It took 15 s, and the logs in its run folder give:
+
+| Figure | RTL | Gates |
+|---|---|---|
+| failures | 0 | 0 |
+| unknown_outputs | 0 | 0 |
+| Decisions judged in steady retention | 1472 | 1472 |
+| Periods judged in fast mode | 38576 | 38576 |
+| Pumped periods in steady retention | 65 | 65 |
+| READY rises | 259 | 259 |
+| VBB at READY (V) | -0.738 to -0.709 | -0.738 to -0.709 |
+| Latest READY after the start of a ramp (us) | 3.21 | 3.22 |
+| Latest READY after a release with the supply up (us) | 12.0 | 12.0 |
+| VBB in steady fast mode (V) | -0.730 to -0.689 | -0.730 to -0.689 |
+| VBB in steady retention (V) | -0.735 to -0.699 | -0.735 to -0.699 |
+
+The planted fault prescaler_15 (tests/faults/prescaler_15.patch) makes the retention prescaler a counter that clears itself at 14. It was applied with `git apply` to a scratch clone, built with `make rtl` and run with the same command, which printed `failures=3774, unknown_outputs=0` (1887 on the RTL and 1887 on the gates, each a retention gap of 15 periods). `signoff run --only faults` was not run, because it cannot be limited to one fault.
 
 ## Drawn core
 
