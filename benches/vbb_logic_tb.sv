@@ -9,6 +9,7 @@ module vbb_logic_tb;
     localparam real VBB_LOW     = -0.75;
     localparam real VBB_HIGH    = -0.65;
     localparam real VDD_ON      = 1.2;
+    localparam real BROWN_OUT   = 0.5;      // supply dip that keeps the comparator's latch
     localparam real VREF_ON     = 0.6;
     localparam real R_FAST      = 35e3;
     localparam real R_RETENTION = 140e6;
@@ -54,6 +55,7 @@ module vbb_logic_tb;
 
     // SUPPLY, LOAD AND CONTROL HISTORY
     bit      powered    = 1'b0;     // ramp started
+    real     vdd_start  = 0.0;      // supply at the start of the ramp
     bit      supply_up  = 1'b0;     // VDD settled at VDD_ON
     realtime ramp_start = 0;
     realtime mode_at    = 0;        // last MODE change
@@ -105,7 +107,10 @@ module vbb_logic_tb;
         if (vbb < ready_lowest) ready_lowest = vbb;
         if (vbb > ready_highest) ready_highest = vbb;
         check(vbb >= VBB_LOW && vbb <= VBB_HIGH, $sformatf("READY rose with VBB at %.4f V", vbb));
-        check(supply_up, $sformatf("READY rose during the supply ramp, VDD %.3f V", vdd));
+        // From 0 V the comparator decides from 0.7 V on, 1.17 us into the ramp, and the well needs
+        // longer than the rest of the ramp to reach its window. From a brown-out it need not.
+        if (vdd_start == 0.0)
+            check(supply_up, $sformatf("READY rose during the supply ramp, VDD %.3f V", vdd));
         check(RSTN === 1'b1, "READY rose in reset");
     end
 
@@ -269,9 +274,10 @@ module vbb_logic_tb;
     endtask
 
     // Supply off with the well bled to 0 V, then a 2 us ramp with RSTN released release_after
-    // its start. The comparator keeps its last decision through the off time, so only the first
-    // ramp starts with the power-up DEC = 0. With after_pump the supply goes off once DEC is 1,
-    // so that a held DEC = 1 meets the ramp as well.
+    // its start. The comparator's latch loses its state with the supply off, so the ramp starts
+    // from the power-up DEC = 0. With after_pump the supply only dips to BROWN_OUT, between the
+    // latch's retention level and its least working supply, once DEC is 1, so that a held
+    // DEC = 1 meets the ramp as well.
     task automatic power_cycle(input logic mode, input real release_after, input real second_reset,
                                input bit after_pump);
         if (after_pump) begin
@@ -289,7 +295,8 @@ module vbb_logic_tb;
         RSTN      = 1'b0;
         supply_up = 1'b0;
         powered   = 1'b0;
-        vdd       = 0.0;
+        vdd       = after_pump && DEC === 1'b1 ? BROWN_OUT : 0.0;
+        vdd_start = vdd;
         MODE      = mode;
         #(T_OFF);
         powered    = 1'b1;
@@ -297,7 +304,7 @@ module vbb_logic_tb;
         if (DEC === 1'b1) held_pumps++;
         fork
             begin
-                for (int step = 1; step <= 2000; step++) #(T_RAMP / 2000) vdd = VDD_ON * step / 2000;
+                for (int step = 1; step <= 2000; step++) #(T_RAMP / 2000) vdd = vdd_start + (VDD_ON - vdd_start) * step / 2000;
                 supply_up = 1'b1;
             end
             begin

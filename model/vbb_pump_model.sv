@@ -1,4 +1,4 @@
-// Charge pump, ECG and clock driver as charge packets on the edges of PCK.
+// Charge pump, ECG and clock driver as charge packets on the edges of PCK; their idle currents are in the top level.
 `timescale 1ns / 1ps
 module vbb_pump_model #(
     parameter real C_PUMP       = 3.0e-12,  // effective flying capacitance, F
@@ -6,8 +6,6 @@ module vbb_pump_model #(
     parameter real Q_MAX        = 5.0e-12,  // most a period can move in its two half periods, C
     parameter real SUPPLY_RATIO = 1.1,      // supply charge per unit of charge out of VBB
     parameter real C_SWITCH     = 0.8e-12,  // switched capacitance a pumped period, F
-    parameter real I_IDLE_WELL  = 0.0,      // into VBB with PCK low, A
-    parameter real I_IDLE       = 0.0,      // supply current with PCK low, A
     parameter real T_TRANSFER   = 5.0       // from a PCK edge to the end of its transfer, ns
 ) (
     input  logic PCK,

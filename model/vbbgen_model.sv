@@ -56,7 +56,7 @@ module vbbgen_model #(
 
     // PUMP PATH
     vbb_pump_model #(.C_PUMP(C_PUMP), .V_LOSS(V_LOSS), .Q_MAX(Q_MAX), .SUPPLY_RATIO(SUPPLY_RATIO), .C_SWITCH(C_SWITCH),
-                     .I_IDLE_WELL(I_IDLE_WELL), .I_IDLE(I_IDLE), .T_TRANSFER(T_TRANSFER))
+                     .T_TRANSFER(T_TRANSFER))
         pump (.PCK, .vdd, .vbb, .q_out, .q_supply(q_pump));
 
     // WELL
@@ -67,7 +67,8 @@ module vbbgen_model #(
 
     // CLOCK OVERHEAD
     // Idle currents of the comparator, the idle pump path and the controller, charged once a CLK
-    // period. The controller draws less while its prescaler runs (retention after READY).
+    // period. The controller's current is fitted apart while its prescaler runs (retention after
+    // READY), because the prescaler and the frame decode then switch as well.
     realtime last;
     initial begin
         q_idle = 0.0;

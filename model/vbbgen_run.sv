@@ -24,7 +24,8 @@ module vbbgen_run;
                                         .vbb, .vmid, .q_supply);
 
     // CLOCK AND RESET
-    // as in the transistor benches: first rising CLK edge at 20 ns, RSTN released at 100.5 ns
+    // as in the transistor benches: first rising CLK edge at 20.5 ns (the source's edge at 20 ns and its
+    // buffer), RSTN released at 100.5 ns
     initial begin
         #20.5;
         forever begin
