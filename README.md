@@ -86,25 +86,28 @@ benches/vbb_logic_tb.sv runs the controller inside the real-number model of the 
 - A period that follows a decision with DEC = 1 has one PCK pulse as wide as the CLK high phase, and every other period has none. PCK is high only with CLK high, CMPCK only with CLK low, and no CMPCK pulse is shorter than 40 % of the period.
 - VBB stays in its window in steady operation in both modes.
 
-The sequence starts with 16 power cycles. In each the supply is off for 1 us with the well bled to 0 V, then ramps from 0 to 1.2 V in 2 us, and RSTN is released anywhere from the start of the ramp to 0.4 us after its end (and pulsed again in a third of the cycles). Every second cycle switches the supply off just after a decision that found DEC = 1, because the model's comparator keeps that decision through the off time (design note "The model's comparator through a power cycle"). Then come 150 us of retention, 30 us of fast mode, and 300 resets and MODE changes at pseudo-random moments (seed 41). A pulse that RSTN cuts short is not counted (design note "Reset runts on PCK and CMPCK"). The bench also fails if a kind of check ran too rarely to mean anything, and ends with `failures = N`.
+The sequence starts with 16 power cycles. In each the supply is off for 1 us with the well bled to 0 V, then ramps to 1.2 V in 2 us, and RSTN is released anywhere from the start of the ramp to 0.4 us after its end (and pulsed again in a third of the cycles). Every second cycle waits for a decision that finds DEC = 1 and only dips the supply to 0.5 V, a brown-out that the comparator's latch survives, so that a held DEC = 1 meets the ramp (design note "The model's comparator through a power cycle"). Then come 150 us of retention, 30 us of fast mode, and 300 resets and MODE changes at pseudo-random moments (seed 41). A pulse that RSTN cuts short is not counted (design note "Reset runts on PCK and CMPCK"). The bench also fails if a kind of check ran too rarely to mean anything, and ends with `failures = N`.
 
 The reset test is the controller testbench of `make rtl-test` (tests/rtl/vbb_ctrl_tb.sv), whose unknown_outputs counts x or z on PCK, CMPCK and READY once reset is applied. tools/logic_bench.py compiles and runs both benches on the RTL and on the mapped gates with the kit's functional models, adds up each figure over the two views, and prints failures and unknown_outputs (and ideal_failures, the controller testbench's own checks). It is the bench `logic` of signoff/vbbgen.toml, and `make logic` runs it by hand into build/logic.
 
-`signoff sim signoff/vbbgen.toml logic` printed `failures=0, unknown_outputs=0, ideal_failures=0` and met logic_bench and logic_reset. It took 15 s, and the logs in its run folder give:
+`python3 tools/logic_bench.py` (the command of the bench `logic`), run after the model's latch gained its retention level, printed `failures = 0, unknown_outputs = 0, ideal_failures = 0`. It took 17 s, and its logs give:
 
 | Figure | RTL | Gates |
 |---|---|---|
 | failures | 0 | 0 |
 | unknown_outputs | 0 | 0 |
-| Decisions judged in steady retention | 1472 | 1472 |
-| Periods judged in fast mode | 38576 | 38576 |
-| Pumped periods in steady retention | 65 | 65 |
-| READY rises | 259 | 259 |
-| VBB at READY (V) | -0.738 to -0.709 | -0.738 to -0.709 |
+| Decisions judged in steady retention | 1388 | 1381 |
+| Periods judged in fast mode | 38958 | 37608 |
+| Pumped periods in steady retention | 50 | 57 |
+| READY rises | 267 | 259 |
+| Ramps that met a held DEC = 1 | 7 | 7 |
+| VBB at READY (V) | -0.733 to -0.709 | -0.733 to -0.709 |
 | Latest READY after the start of a ramp (us) | 3.21 | 3.22 |
-| Latest READY after a release with the supply up (us) | 12.0 | 12.0 |
+| Latest READY after a release with the supply up (us) | 12.9 | 15.5 |
 | VBB in steady fast mode (V) | -0.730 to -0.689 | -0.730 to -0.689 |
-| VBB in steady retention (V) | -0.735 to -0.699 | -0.735 to -0.699 |
+| VBB in steady retention (V) | -0.736 to -0.699 | -0.736 to -0.699 |
+
+The RTL and the gates see the same stimulus but part after the first reset that lands within a cell delay of a CLK edge, so their counts differ.
 
 The planted fault prescaler_15 (tests/faults/prescaler_15.patch) makes the retention prescaler a counter that clears itself at 14. It was applied with `git apply` to a scratch clone, built with `make rtl` and run with the same command, which printed `failures=3774, unknown_outputs=0` (1887 on the RTL and 1887 on the gates, each a retention gap of 15 periods). `signoff run --only faults` was not run, because it cannot be limited to one fault.
 
