@@ -107,7 +107,7 @@ The reset test is the controller testbench of `make rtl-test` (tests/rtl/vbb_ctr
 | VBB in steady fast mode (V) | -0.730 to -0.689 | -0.730 to -0.689 |
 | VBB in steady retention (V) | -0.736 to -0.699 | -0.736 to -0.699 |
 
-The RTL and the gates see the same stimulus but part after the first reset that lands within a cell delay of a CLK edge, so their counts differ.
+The RTL and the gates get the same stimulus, but their counts differ. The gates' cells have a unit delay, so a reset or MODE change close to a CLK edge can fall on either side of it. We have not traced each difference.
 
 The planted fault prescaler_15 (tests/faults/prescaler_15.patch) makes the retention prescaler a counter that clears itself at 14. It was applied with `git apply` to a scratch clone, built with `make rtl` and run with the same command, which printed `failures=3774, unknown_outputs=0` (1887 on the RTL and 1887 on the gates, each a retention gap of 15 periods). `signoff run --only faults` was not run, because it cannot be limited to one fault.
 
