@@ -42,6 +42,7 @@ BLOCKS = {
 WINDOW = (-0.75, -0.65)   # pump-down window around -0.70 V
 RELEASE = 100e-9          # RSTN release in both pump-down runs
 PERIOD = 50e-9            # CLK
+TRANSISTOR_STOP = "3.5u"  # end of the transistor pump-down run
 T_TRANSFER_NS = 5.0
 LOADS_UA = (2, 5, 10, 15, 20, 25, 30)   # fast-mode loads of the model's load sweep
 MINUTES = 25
@@ -88,6 +89,8 @@ def prepare(folder):
 def compose(deck, folder, name):
     """The deck with the corner's header, the configured cells and the kit's cells in front."""
     lines = (ROOT / deck).read_text().splitlines()
+    if name == "transistor_pumpdown":
+        lines = shorten_pumpdown(lines)
     header = [lines[0],
               f".include {environment('SIGNOFF_HEADER')}",
               f".include {environment('SIGNOFF_NETLIST')}",
@@ -95,6 +98,22 @@ def compose(deck, folder, name):
     path = folder / f"{name}.spice"
     path.write_text("\n".join(header + lines[1:]) + "\n")
     return path
+
+
+def shorten_pumpdown(lines):
+    """The pump-down deck saving VBB alone, and run to TRANSISTOR_STOP.
+
+    The pumpdown bench saves every net of a thin device for its stress figure and runs 5.1 us.
+    The comparison needs VBB only, and every corner settles before 1.6 us.
+    """
+    saves = [index for index, line in enumerate(lines) if line.strip() == ".include build/saves/dut.spice"]
+    runs = [index for index, line in enumerate(lines) if line.split()[:2] == ["tran", "0.5n"]]
+    if len(saves) != 1 or len(runs) != 1:
+        raise BenchError("benches/pumpdown.spice no longer has one save list and one tran line")
+    lines = list(lines)
+    lines[saves[0]] = ".save v(vbb)"
+    lines[runs[0]] = f"tran 0.5n {TRANSISTOR_STOP}"
+    return lines
 
 
 def simulate(name, folder):
