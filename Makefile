@@ -89,3 +89,19 @@ check: test signoff
 
 flow:
 	python3 flow/flow.py
+
+# SUPPLY SWEEP
+# Unregulated generator from 0 V at seven supplies, one corner at a time, outside all and check
+SWEEP_CORNERS ?= tt ss_cold ff_hot
+SWEEP_JOBS    ?= 1
+
+.PHONY: sweeps
+
+sweeps: all
+	mkdir -p build/sweeps
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim -j $(SWEEP_JOBS) signoff/vbbgen.toml unregulated_start --corner $$corner \
+			--at vdd=0.7,0.8,0.9,1.0,1.1,1.2,1.3 --samples 0 --out build/sweeps/$$corner \
+			> build/sweeps/unregulated_$$corner.txt 2>&1 || exit 1; \
+		cat build/sweeps/unregulated_$$corner.txt; \
+	done
