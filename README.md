@@ -39,6 +39,8 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 
 ## Results
 
+The datasheet, doc/datasheet.md, gives every row with its curves, the area, the lowest start-up supply and the comparator's noise estimate.
+
 The figures below come from a CI run (`.ci/run` on a clean clone, which runs `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of this revision's circuits, layout scripts, benches and configurations, at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, high R and C) and ff_hot (1.3 V, 70 C, low R and C). The pump and the ECG are simulated from their drawn layout, extracted with capacitance only. The clock driver, comparator, divider and controller are simulated from their schematics with estimated wire loads, so signoff marks every row "met on the schematic". The mismatch rows use 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot |
@@ -56,6 +58,14 @@ The figures below come from a CI run (`.ci/run` on a clean clone, which runs `si
 | Largest voltage on a 1.8 V device, start-up (V) | at most 1.95 | 1.87 | 1.33 | 1.64 |
 | Whole sequence, worst level error (mV) | at most 50 | 16.4 | 9.0 | 21.0 |
 | Unregulated \|VBB\|/VDD, 1 uA (%), stretch | at least 90 | | 96.3 | |
+| Pump-down, model against transistors (%) | at most 15 | 0.19 | 2.36 | 2.60 |
+| Retention supply current over 10 ms, model (uA) | at most 3 | 1.55 | | |
+| Mean level in retention over 10 ms, model (V) | -0.75 to -0.65 | -0.713 | -0.707 | -0.716 |
+| Failed checks of the logic bench | 0 | 0 | | |
+| Unknown outputs after reset | 0 | 0 | | |
+| Violations after routing the controller | 0 | 0 | | |
+| Setup slack, slow / fast Liberty (ns) | at least 0 | 6.27 / 9.65 | | |
+| Hold slack, slow / fast Liberty (ns) | at least 0 | 1.72 / 0.14 | | |
 
 Rows of our own, same run:
 
@@ -70,9 +80,13 @@ Rows of our own, same run:
 
 The 1.87 V of stress_startup at tt sits on an inner node of the comparator's tail gate in one decision, and is an artefact of the 0.5 ns time step: the same deck with a 0.1 ns step, or with reltol=1e-4, reads 1.46 V there (worst device the discharge PMOS). See doc/notes/transient-step.md.
 
-Planted faults, both caught in the same run: a pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate) and thin-oxide transfer NMOS in schematic and layout (stress_pumpdown reads 2.09 V at tt and 2.29 V at ff_hot).
+The model rows come from the real-number model fitted at each corner, the logic rows from the RTL and the mapped gates, and the flow rows from the routed controller. Both configurations end in SIGNOFF PASS, and signoff/pending is empty.
 
-The datasheet is not written yet and stands in signoff/pending. The model, logic and flow rows are given in their own sections below.
+Planted faults, all four caught in the same run: a pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate), thin-oxide transfer NMOS in schematic and layout (stress_pumpdown reads 1.87 V at ss_cold to 2.29 V at ff_hot), the divider's 6 and 7 units exchanged (the model's retention level reads -0.536 to -0.524 V) and a prescaler that divides by 15 (2976 failures of the logic bench).
+
+## Real-number model
+
+model/ holds the generator as charge balances on VBB around the controller's own RTL, one module a block, and runs in Icarus. The bench `model` (tools/model_bench.py) runs six block decks at each corner through signoff's header and netlists, so the pump and ECG are the extracted ones, fits the laws with tools/model_fit.py, runs the model's pump-down and 10 ms of retention, and compares the pump-down with the transistor deck at the same corner. The pump law is q = min(C_PUMP (VDD - V_LOSS - |VBB|), Q_MAX) a period. doc/notes/model.md gives the equations, the fitted parameters at each corner and the comparison. `make model-params` refreshes model/params/tt.svh, the parameters that the logic bench uses.
 
 The CI run took 28 minutes (1683 s) on 8 cores. Rerun alone on an idle machine, the top-level decks cost 15 to 19 CPU-s per simulated microsecond at tt with the drawn cells extracted (pumpdown 18.8, fast 17.0, retention 14.2, start-up 15.2, function 14.5), so the sign-off's simulations come to about 155 CPU-minutes.
 
@@ -126,7 +140,7 @@ doc/notes/core-layout.md describes the floorplan, the wells and the extracted ca
 
 ## Use
 
-The project needs the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Icarus Verilog, Magic), the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Icarus Verilog, Magic, OpenROAD), OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Set up and build (the controller netlist, the benches' save list and the GDS of the drawn cells, in build/):
 
@@ -136,7 +150,7 @@ Run the tests and the sign-off, then print the pending list:
 
     make check
 
-`make check` runs the Icarus testbench of the controller on the RTL and on the mapped gates, the pytest tests of the measurement scripts in tools/, `signoff run signoff/vbb_core.toml` (DRC, LVS and extraction of the drawn pump and ECG, and the pump block bench on them) and `signoff run signoff/vbbgen.toml` (every row of the specification, with the drawn cells extracted). One bench at one corner runs with `signoff sim signoff/vbbgen.toml BENCH --corner tt --samples 0`, and on the schematic with `--schematic`. `make layout-png` renders the drawn cells into doc/img/ (KLayout's Python module).
+`make check` runs the Icarus testbench of the controller on the RTL and on the mapped gates, the pytest tests of the measurement scripts in tools/, `signoff run signoff/vbb_core.toml` (DRC, LVS and extraction of the drawn pump and ECG, and the pump block bench on them) and `signoff run signoff/vbbgen.toml` (every row of the specification, with the drawn cells extracted). One bench at one corner runs with `signoff sim signoff/vbbgen.toml BENCH --corner tt --samples 0`, and on the schematic with `--schematic`. `make layout-png` renders the drawn cells into doc/img/ (KLayout's Python module). Outside CI, `make sweeps` runs the unregulated supply sweep at each corner into build/sweeps, and `make datasheet-plots` draws the datasheet's curves from the last sign-off run and the sweeps (matplotlib, from requirements-doc.txt). `make logic`, `make flow` and `make model-params` run the logic bench, the controller's flow and the model bench at tt by hand.
 
 ## Layout of the project
 
@@ -146,10 +160,12 @@ Run the tests and the sign-off, then print the pending list:
 | rtl/ | the controller and its synthesis script |
 | layout/ | the Magic scripts that draw vbb_pump and vbb_ecg, their shared paint procedures (draw.tcl), and the GDS renderer |
 | benches/ | ngspice testbenches, the gain-cell array load model and the common device-under-test wrapper |
-| tools/ | measurement scripts (raw-file reader, settling and window figures, device stress), the controller's netlist writer and the writer of the 256-device array |
+| model/ | the real-number model, its block decks and the parameters fitted at tt |
+| flow/ | the stock OpenROAD flow script for the controller, its configuration and constraints |
+| tools/ | measurement scripts (raw-file reader, settling and window figures, device stress), the model's fit and bench, the logic bench's runner, the datasheet plots, the controller's netlist writer and the writer of the 256-device array |
 | tests/ | pytest tests of the scripts, their own decks in tests/cases, the controller's Icarus testbench, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations (vbbgen.toml, and vbb_core.toml for the drawn cells), the locked limits and the pending list |
-| doc/ | the design review table, design notes and the rendered layouts |
+| doc/ | the datasheet, the design review table, design notes and the plots |
 
 ## Controller through the stock flow
 
