@@ -88,7 +88,7 @@ Planted faults, all four caught in the same run: a pump drawn without its deep n
 
 model/ holds the generator as charge balances on VBB around the controller's own RTL, one module a block, and runs in Icarus. The bench `model` (tools/model_bench.py) runs six block decks at each corner through signoff's header and netlists, so the pump and ECG are the extracted ones, fits the laws with tools/model_fit.py, runs the model's pump-down and 10 ms of retention, and compares the pump-down with the transistor deck at the same corner. The pump law is q = min(C_PUMP (VDD - V_LOSS - |VBB|), Q_MAX) a period. doc/notes/model.md gives the equations, the fitted parameters at each corner and the comparison. `make model-params` refreshes model/params/tt.svh, the parameters that the logic bench uses.
 
-The CI run took 28 minutes (1683 s) on 8 cores. Rerun alone on an idle machine, the top-level decks cost 15 to 19 CPU-s per simulated microsecond at tt with the drawn cells extracted (pumpdown 18.8, fast 17.0, retention 14.2, start-up 15.2, function 14.5), so the sign-off's simulations come to about 155 CPU-minutes.
+The CI run of the revision that added the datasheet took 31.9 minutes (1912 s) on 8 cores, of which 1685 s went to the rows of signoff/vbbgen.toml and 196 s to its three faults, so it runs about 2 minutes over the 30 minutes that CI aims at. The figures above come from the CI run of revision b6704a8, with the same circuits, benches and model, which took 2332 s while other simulations shared the machine. Rerun alone on an idle machine, the top-level decks cost 15 to 19 CPU-s per simulated microsecond at tt with the drawn cells extracted (pumpdown 18.8, fast 17.0, retention 14.2, start-up 15.2, function 14.5). The model bench takes about 3 CPU-minutes a corner (2 min 51 s at ss_cold), the flow about 1.5 CPU-minutes and the logic bench 17 s.
 
 ## Controller logic bench
 

@@ -43,7 +43,7 @@ The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing 
 | Temperature | 0 | 27 | 70 | C |
 | CLK frequency | | 20 | | MHz |
 | VREF | | 0.60 | | V |
-| Well load, fast mode | | 20 (35 kOhm) | 30 | uA |
+| Well load, fast mode | | 20 (35 kOhm) | 30 (model only) | uA |
 | Well load, retention mode | | 5 (140 MOhm) | | nA |
 | Well capacitance (array and routing) | | 50 | | pF |
 | VDD ramp at start-up | | 2 | | us |
@@ -52,7 +52,7 @@ Every result below holds at three corners: tt (1.2 V, 27 C, typical resistors an
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone, which calls `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of the revision that added this datasheet. In the transistor rows vbb_pump and vbb_ecg are simulated from their drawn layout, extracted by Magic with capacitance only, and the clock driver, comparator, divider and controller from their schematics with estimated wire loads, so signoff labels these rows "met on the schematic". The model rows come from the real-number model fitted at the same corner (doc/notes/model.md). The mismatch rows use 10 fixed-seed samples at tt.
+Every figure below, and every curve but the supply sweep, comes from one CI run (`.ci/run` on a clean clone, which calls `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of revision b6704a8. It has the circuits, layout scripts, benches and model of this revision. The later commits shortened the transistor pump-down inside the model bench to 3.5 us (saving VBB alone), added benches that no row uses, and added this datasheet. The CI run of the revision that added the datasheet ended in SIGNOFF PASS for both configurations with the same fault figures. In the transistor rows vbb_pump and vbb_ecg are simulated from their drawn layout, extracted by Magic with capacitance only, and the clock driver, comparator, divider and controller from their schematics with estimated wire loads, so signoff labels these rows "met on the schematic". The model rows come from the real-number model fitted at the same corner (doc/notes/model.md). The mismatch rows use 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
