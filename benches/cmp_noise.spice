@@ -27,8 +27,9 @@ VCK cmpck 0 pulse({ckinit} {vdd} 10n 1n 1n 24n 100n)
 * OUTPUTS HELD AT RESET
 * With CMPCK high, a DC solution of the free latch is either regenerated or metastable, and neither is
 * the start of integration. Both outputs are therefore held at 0 V, their level when the reset switches
-* open, so the tail is on and the pair conducts through the cross PMOS into the outputs. The hold currents are sensed as voltages, since they carry the integrated
-* signal. The decision-time transient lifts the hold.
+* open, so the tail is on and the pair conducts through the cross PMOS into the outputs. The hold
+* currents are sensed as voltages, since they carry the integrated signal. The decision-time
+* transient lifts the hold.
 RH1 xcmp.out1 hold1 {rhold}
 RH2 xcmp.out2 hold2 {rhold}
 VH1 hold1 0 0

@@ -131,7 +131,7 @@ Unregulated \|VBB\|/VDD against VDD with 1 uA of load, every run from 0 V (make 
 
 ## Start-up supply
 
-From 0 V, with VDD ramped in 2 us and VREF at VDD (`make sweeps`, doc/notes/unregulated-sweep.md), the core starts at these supplies:
+From 0 V, with VDD ramped in 2 us and VREF at VDD (`make sweeps`, doc/notes/unregulated-sweep.md; pump and ECG extracted, the other blocks from their schematics), the core starts at these supplies:
 
 | Corner | Starts at | Does not start at |
 |---|---|---|
@@ -143,7 +143,7 @@ Below the threshold the comparator is never clocked (CMPCK stays low), so DEC ke
 
 ## Comparator noise
 
-The input-referred noise below is an estimate from a .noise analysis at the start of integration (CMPCK high, outputs held at their reset level), integrated up to 1/(4 tdec), with the divider's kT/C counted for VMID and for its replica on the second input. It is not a transient noise simulation, because ngspice has none for a clocked circuit (`signoff sim signoff/vbbgen.toml cmp_noise --corner C --samples 0`, doc/notes/cmp-noise.md):
+The input-referred noise below is an estimate from a .noise analysis at the start of integration (CMPCK high, outputs held at their reset level), integrated up to 1/(4 tdec), with the divider's kT/C counted for VMID and for its replica on the second input. It is not a transient noise simulation, because ngspice has none for a clocked circuit (`signoff sim signoff/vbbgen.toml cmp_noise --corner C --samples 0`, comparator and divider from their schematics, doc/notes/cmp-noise.md):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
