@@ -4,9 +4,9 @@ KIT_HD   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL_OUT  = build/rtl
 CTRL_PORTS = CLK,MODE,RSTN,DEC,PCK,CMPCK,READY,VDD,VSS
 
-.PHONY: all rtl rtl-test logic saves layout layout-png model-params datasheet-plots test signoff check
+.PHONY: all rtl routed stress-report rtl-test logic saves layout layout-png model-params datasheet-plots test signoff check
 
-all: rtl saves layout
+all: rtl routed saves layout
 
 # CONTROLLER NETLISTS
 rtl: $(RTL_OUT)/vbb_ctrl.spice
@@ -16,6 +16,28 @@ $(RTL_OUT)/vbb_ctrl.v $(RTL_OUT)/vbb_ctrl.json &: rtl/vbb_ctrl.sv rtl/synth.tcl
 	yosys -q -l $(RTL_OUT)/yosys.log -c rtl/synth.tcl
 
 $(RTL_OUT)/vbb_ctrl.spice: $(RTL_OUT)/vbb_ctrl.json tools/spice_netlist.py
+	python3 tools/spice_netlist.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+		--top vbb_ctrl --ports $(CTRL_PORTS) -o $@
+
+# ROUTED CONTROLLER
+# The benches simulate the flow's routed netlist, clock-tree buffers included. The flow
+# keeps its own stages up to date only by their files, so a changed input starts it afresh.
+FLOW_OUT   = build/flow
+FLOW_FINAL = $(FLOW_OUT)/results/sky130hd/vbb_ctrl/base/6_final.v
+ROUTED_OUT = build/routed
+KIT_LIB_TT = $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+routed: $(ROUTED_OUT)/vbb_ctrl.spice
+
+$(FLOW_FINAL): rtl/vbb_ctrl.sv $(wildcard flow/*)
+	rm -rf $(FLOW_OUT)
+	python3 flow/flow.py
+
+$(ROUTED_OUT)/vbb_ctrl.json: $(FLOW_FINAL)
+	mkdir -p $(ROUTED_OUT)
+	yosys -q -l $(ROUTED_OUT)/yosys.log -p "read_liberty -lib $(KIT_LIB_TT); read_verilog $<; hierarchy -top vbb_ctrl; write_json $@"
+
+$(ROUTED_OUT)/vbb_ctrl.spice: $(ROUTED_OUT)/vbb_ctrl.json tools/spice_netlist.py
 	python3 tools/spice_netlist.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 		--top vbb_ctrl --ports $(CTRL_PORTS) -o $@
 
@@ -42,7 +64,7 @@ logic: $(RTL_OUT)/vbb_ctrl.v
 saves: build/saves/dut.spice
 
 build/saves/dut.spice: benches/dut.spice benches/gaincell_array.spice $(wildcard circuits/*.spice) \
-		$(RTL_OUT)/vbb_ctrl.spice tools/stress.py
+		$(ROUTED_OUT)/vbb_ctrl.spice tools/stress.py
 	mkdir -p build/saves
 	python3 tools/stress.py saves --netlist benches/dut.spice $(wildcard circuits/vbb_*.spice) > $@.tmp
 	mv $@.tmp $@
@@ -51,7 +73,7 @@ build/saves/dut.spice: benches/dut.spice benches/gaincell_array.spice $(wildcard
 # Magic runs in the output folder, so its scratch files stay under build/
 MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_OUT = build/layout
-LAYOUT_CELLS = vbb_pump vbb_ecg
+LAYOUT_CELLS = vbb_pump vbb_ecg vbb_clkdrv vbb_cmp vbb_div
 PYTHON_EXE ?= python3
 
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_OUT)/%.gds)
@@ -90,9 +112,19 @@ signoff: all
 	signoff run signoff/vbb_core.toml
 	signoff run signoff/vbbgen.toml
 
-check: test signoff
+check: test signoff stress-report
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# STRESS MAXIMA
+# The device, terminal pair and time of the largest voltages in each stress run of the sign-off
+stress-report:
+	@logs=$$(ls build/signoff/vbbgen/spec/pumpdown/*/post.log build/signoff/vbbgen/spec/startup/*/post.log 2>/dev/null); \
+	test -n "$$logs" || { echo "no stress report under build/signoff/vbbgen/spec" >&2; exit 1; }; \
+	for log in $$logs; do \
+		echo "== $$log"; \
+		grep -A3 "^# worst thin devices of the IP" $$log || { echo "no stress report in $$log" >&2; exit 1; }; \
+	done
 
 # STOCK FLOW
 # The controller placed and routed by OpenROAD-flow-scripts, outputs in build/flow

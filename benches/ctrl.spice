@@ -1,6 +1,6 @@
 vbb_ctrl block bench: wake-up, retention frames and return to fast mode
 
-.include build/rtl/vbb_ctrl.spice
+.include build/routed/vbb_ctrl.spice
 
 * SUPPLIES
 * The controller has its own supply so that idd_ret_ua holds nothing of the bench drivers.

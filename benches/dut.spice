@@ -2,7 +2,7 @@
 
 .include circuits/vbbgen.spice
 .include circuits/vbb_wells.spice
-.include build/rtl/vbb_ctrl.spice
+.include build/routed/vbb_ctrl.spice
 .include benches/gaincell_array.spice
 
 * CLOCK

@@ -12,24 +12,31 @@ rref vrefsrc vref 1k
 .include benches/dut.spice
 
 * LOAD
-rload vbb 0 35k
+* 20 uA at -0.70 V (35 kOhm); a rating run sets iload
+.param iload=20u
+rload vbb 0 {0.7/iload}
 
 .ic v(vbb)=-0.7
+
+* SOLVER
+* At the default reltol and a 0.5 ns step this deck agrees with its 0.1 ns reference run, and
+* KLU gives the default solver's figures in less time (doc/notes/convergence.md).
+.option klu
 
 .control
 set num_threads=1
 save v(vdd) v(vbb) v(xdut.pck) v(xdut.p1) v(xdut.p2) v(xdut.na) v(xdut.nb) v(xdut.nc) v(xdut.nd) i(vdd) i(vref)
-tran 0.5n 8u
+tran 0.5n 5u
 let half = v(vdd)[0]/2
 let tenth = v(vdd)[0]/10
 
 * WINDOW
-* From the first burst of pump periods after 3 us of settling to a later burst start: a burst
+* From the first burst of pump periods after 1 us of settling to a later burst start: a burst
 * starts at a rising PCK edge with no pump in the period before it. Of the bursts that start
-* between 7 and 8 us, the one that finds VBB closest to its level at the first is taken, so the
+* between 4 and 5 us, the one that finds VBB closest to its level at the first is taken, so the
 * window holds whole limit cycles and the charge stored on the well hardly changes across it.
 * Every PCK pulse is one CLK high phase, so its area counts the edges to search.
-meas tran pck_all integ v(xdut.pck) from=0 to=8u
+meas tran pck_all integ v(xdut.pck) from=0 to=5u
 let edges = floor(pck_all/(v(vdd)[0]*25n) + 0.5)
 let t_start = 0
 let t_end = 0
@@ -43,12 +50,12 @@ repeat $&edges
   let burst = (t_edge - t_prev) gt 75n
   if burst
     if t_start = 0
-      if t_edge ge 3u
+      if t_edge ge 1u
         let t_start = t_edge
         let vbb_start = vbb_edge
       end
     end
-    if t_edge ge 7u
+    if t_edge ge 4u
       let miss = abs(vbb_edge - vbb_start)
       if miss lt best
         let best = miss
@@ -69,7 +76,8 @@ meas tran vbb_end find v(vbb) at=$&t_end
 let vbb_change_mv = 1e3*(vbb_end - vbb_start)
 
 * EFFICIENCY
-let pout = v(vbb)*v(vbb)/35k
+let rl = @rload[resistance]
+let pout = v(vbb)*v(vbb)/rl
 let pin = -v(vdd)*(i(vdd)+i(vref))
 meas tran pout_avg avg pout from=$&t_start to=$&t_end
 meas tran pin_avg avg pin from=$&t_start to=$&t_end

@@ -14,9 +14,15 @@ rref vrefsrc vref 1k
 
 .ic v(vbb)=0
 
+* SOLVER
+* At the default reltol a floating node inside a series stack of the comparator drifts beyond
+* the rails and takes the stress maximum. reltol=1e-4 agrees with a 0.1 ns reference run, and
+* the 5 ns maximum step costs less than a 0.5 ns one at the same figures (doc/notes/convergence.md).
+.option klu reltol=1e-4
+
 .control
 set num_threads=1
-tran 0.5n 5.1u
+tran 0.5n 5.1u 0 5n
 write pumpdown.raw
 .endc
 .end

@@ -12,31 +12,41 @@ rref vrefsrc vref 1k
 .include benches/dut.spice
 
 * LOAD
-rload vbb 0 140meg
+* 5 nA at -0.70 V (140 MOhm); a rating run sets iload
+.param iload=5n
+rload vbb 0 {0.7/iload}
 
-* Start 100 mV short of the level and settle 6 us, so the window only passes if the
-* pump runs in retention and the comparator trips at the right level.
-.ic v(vbb)=-0.6
+* The well starts 25 mV above the level. Wake-up pumps it about 20 mV below the switching
+* point at tt, so the first retention pump falls near the middle of the window: a pump at
+* the window's edge is in or out on a fraction of a millivolt, and the current moves by a
+* fifth. The window counts its pump periods, so a pump that never runs in retention shows.
+.ic v(vbb)=-0.675
+
+* SOLVER
+* At the default reltol and a 0.5 ns step the comparator's switching point moved by 3 mV and the
+* idle supply current by 3 % against a 0.1 ns reference run. reltol=3e-4 with a 5 ns maximum
+* step agrees with it and costs less than the 0.5 ns step (doc/notes/convergence.md).
+.option klu reltol=3e-4
 
 .control
 set num_threads=1
 save v(vdd) v(vbb) v(ready) v(xdut.pck) i(vdd) i(vref)
-tran 0.5n 22u
+tran 0.5n 17u 0 5n
 write retention.raw
 
-* LEVEL, 16 us window after 6 us of settling
-meas tran vbb_mean_v avg v(vbb) from=6u to=22u
+* LEVEL, 16 us window after 1 us of settling
+meas tran vbb_mean_v avg v(vbb) from=1u to=17u
 
 * SUPPLY CURRENT
-meas tran idd avg i(vdd) from=6u to=22u
-meas tran iref avg i(vref) from=6u to=22u
+meas tran idd avg i(vdd) from=1u to=17u
+meas tran iref avg i(vref) from=1u to=17u
 let idd_avg_ua = -1e6*idd
 let iref_avg_ua = -1e6*iref
 
 * PUMP PERIODS IN THE WINDOW
-meas tran pck_area integ v(xdut.pck) from=6u to=22u
+meas tran pck_area integ v(xdut.pck) from=1u to=17u
 let pump_periods = floor(pck_area/(v(vdd)[0]*25n) + 0.5)
-meas tran ready_min min v(ready) from=6u to=22u
+meas tran ready_min min v(ready) from=1u to=17u
 
 print vbb_mean_v idd_avg_ua iref_avg_ua pump_periods ready_min
 .endc

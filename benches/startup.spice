@@ -21,9 +21,15 @@ rref vrefsrc vref 1k
 * startmode 1 is fast mode at 20 uA, startmode 0 retention at 5 nA
 rload vbb 0 {startmode > 0.5 ? 35k : 140meg}
 
+* SOLVER
+* At the default reltol a floating node inside a series stack of the comparator drifts beyond
+* the rails and takes the stress maximum. reltol=1e-4 agrees with a 0.1 ns reference run, and
+* the 5 ns maximum step costs less than a 0.5 ns one at the same figures (doc/notes/convergence.md).
+.option klu reltol=1e-4
+
 .control
 set num_threads=1
-tran 0.5n 9u uic
+tran 0.5n 7u 0 5n uic
 * lower of the two latch nodes, over VDD: near -1 once the latch has resolved
 let latch_low = (v(xdut.nc)+v(xdut.nd)-abs(v(xdut.nc)-v(xdut.nd)))/(2*v(vdd)[length(v(vdd))-1])
 write startup.raw

@@ -17,6 +17,11 @@ rload vbb 0 1.5meg
 
 .ic v(vbb)=-0.95
 
+* SOLVER
+* At the default reltol and a 0.5 ns step this deck agrees with its 0.1 ns reference run, and
+* KLU gives the default solver's figures in less time (doc/notes/convergence.md).
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(vbb) i(vref)

@@ -18,14 +18,14 @@ XMG6 ng2   rstb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 * tail halves its current. At ff_hot the pair would draw hundreds of uA, so the series resistor
 * holds T down while the outputs regenerate, which saves most of the channel charge that the
 * pair otherwise takes from T rising to VDD.
-XMT  tailr tailg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; near threshold at ss_cold, so wide
+XMT  tailr tailg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; near threshold at ss_cold, so wide
 XRT  tailr tail  VSS sky130_fd_pr__res_high_po w=0.35 l=3 ; 3.9 kOhm, 3.6 kOhm at ff_hot
 
 * STRONGARM
 * Input pair W*L = 8.0 um^2, 2.07 mV sigma a device. For its area L=0.5 keeps the width, and
 * with it the drain and overlap capacitance, small. Narrow fingers conduct more in weak inversion.
-XMI1 p1   VMID  tail VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=12 ad=2.32 as=2.71 pd=19.5 ps=22.7 ; 8.0 um^2, 1.33 um fingers
-XMI2 p2   vrn   tail VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=12 ad=2.32 as=2.71 pd=19.5 ps=22.7
+XMI1 p1   VMID  tail VDD sky130_fd_pr__pfet_01v8 w=16.02 l=0.5 nf=12 ad=4.65 as=4.65 pd=23.0 ps=39.0 ; 8.0 um^2, 1.335 um fingers, drains shared by two
+XMI2 p2   vrn   tail VDD sky130_fd_pr__pfet_01v8 w=16.02 l=0.5 nf=12 ad=4.65 as=4.65 pd=23.0 ps=39.0
 XMP1 out1 out2  p1   VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; mismatch stored on P1 and P2, so small
 XMP2 out2 out1  p2   VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN1 out1 out2  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, least load on the outputs
@@ -72,24 +72,11 @@ XRB5 rb4  rb5  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRB6 rb5  rb6  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRB7 rb6  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 
-* Same two MIMs as the divider, top plates on VRN
-XCRU vrn VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCRL vrn VSS sky130_fd_pr__cap_mim_m3_1 w=28.1 l=31.5
-
-* WIRING
-CWM  VMID VSS 5f
-CWR  vrn  VSS 10f  ; VMID wire in both blocks
-CWT  tail VSS 3f
-CWTR tailr VSS 1f
-CWP1 p1   VSS 2f
-CWP2 p2   VSS 2f
-CWO1 out1 VSS 1f
-CWO2 out2 VSS 1f
-CWS  setb VSS 1f
-CWQ  rstb VSS 1f
-CWK  ckb  VSS 2f
-CWG  tailg VSS 2f
-CWD  DEC  VSS 3f
-CWN  decb VSS 1f
+* The divider's two MIMs, top plates on VRN. The kit draws at most 30 um a side,
+* so each is two units of the same area.
+XCRU1 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=16.54 l=30
+XCRU2 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=16.54 l=30
+XCRL1 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=14.75 l=30
+XCRL2 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=14.75 l=30
 
 .ends vbb_cmp

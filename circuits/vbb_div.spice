@@ -21,20 +21,27 @@ XRL7 nl6   VBB   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 * COMPENSATION
 * Top plates sit on VMID, so the bottom-plate load lands on the driven nodes.
 * The lower MIM is 6/7 of the upper one plus 83 fF on VMID (comparator gate and wiring), trimmed
-* on a VBB step with the comparator idle.
-XCU VMID VREF sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  ; 2.00 pF, keeps the kick at VMID near 5 mV
-XCL VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=28.1 l=31.5  ; 1.79 pF, see above
+* on a VBB step with the comparator idle. The kit's MIM generator stops at 30 um a side, so each
+* capacitor is drawn as units 16 um wide with the same total.
+XCU1 VMID VREF sky130_fd_pr__cap_mim_m3_1 w=16 l=15.32  ; 4 x 0.502 pF, keeps the kick at VMID near 5 mV
+XCU2 VMID VREF sky130_fd_pr__cap_mim_m3_1 w=16 l=15.32
+XCU3 VMID VREF sky130_fd_pr__cap_mim_m3_1 w=16 l=15.32
+XCU4 VMID VREF sky130_fd_pr__cap_mim_m3_1 w=16 l=15.32
+XCL1 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=13.66  ; 4 x 0.448 pF, see above
+XCL2 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=13.66
+XCL3 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=13.66
+XCL4 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=13.66
 
 * VREF DECOUPLING
 * Holds VREF during a comparator kick. Without it the kick through the upper MIM sees the
 * reference's own impedance, which VRN does not, and a 1 kOhm source moves the switching point by 4 mV.
-XCD VREF VSS sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6  ; 6.0 pF
-
-* BOTTOM PLATES AND WIRING
-CBU VREF VSS 14f   ; 0.7 % of upper MIM
-CBL VBB  VSS 12.5f ; 0.7 % of lower MIM
-CWM VMID VSS 5f
-CWR VREF VSS 5f
-CWB VBB  VSS 5f
+XCD1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=23  ; 8 x 0.75 pF, 6.0 pF
+XCD2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=23
+XCD3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=23
+XCD4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=23
+XCD5 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=23
+XCD6 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=23
+XCD7 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=23
+XCD8 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=23
 
 .ends vbb_div

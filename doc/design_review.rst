@@ -209,3 +209,65 @@ runs are named in the row and in the notes of doc/notes/.
        the layout script, and its build remakes the layout and the save list.
      - faults in both configurations: layout_dnw caught by lvs (VBB shorted to the substrate),
        thin_transfer caught by stress_pumpdown (2.09 V at tt, 2.29 V at ff_hot).
+
+Review of the drawn core
+------------------------
+
+The review of the revision with the pump and ECG drawn read the netlists, layout scripts,
+benches, notes and datasheet, and ran cases on the extracted core that no bench holds. Its
+findings are below, with the fix taken in the revision that drew the comparator, divider and
+clock driver. Runs are named in each row and in the notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The stress rows were integration error: stress_startup read 1.87 V at tt on the
+       comparator's xmg5 (its stack node ng1 1.84 V above VSS), where a 0.1 ns step reads
+       1.45 V on the pump's discharge PMOS.
+     - serious
+     - Every top-level deck compared with a 0.1 ns reference run of itself at tt. Pump-down
+       and start-up run at reltol=1e-4 with a 5 ns maximum step, retention at reltol=3e-4 and
+       5 ns, the other decks as before. The stress posts print the device, terminal pair and
+       time of each maximum, and ``make check`` prints them after the sign-off.
+     - doc/notes/convergence.md: start-up 1.4628 V against 1.4628 V in the reference (xdrv.x23
+       in both), pump-down 1.6212 against 1.6213 V (x20 in both), all five cells extracted.
+   * - CI took 226 CPU-minutes, and three more extracted cells were coming.
+     - serious
+     - KLU in every top-level deck; the retention deck 17 us with its 16 us window from 1 us,
+       the well started 25 mV above the level so that its first retention pump falls mid-window;
+       the fast deck 5 us; start-up 7 us; the 5 ns maximum step where a deck needs reltol=1e-4;
+       the controller routed without a clock tree; the model's transistor pump-down 2.5 us.
+     - The closing figures of the CI run (README, section Results).
+   * - Fast-mode load of 30 uA rated from the model alone; no retention-mode load rating; READY
+       high while an overload lifts VBB out of its window.
+     - serious
+     - Ratings only from transistor runs at ss_cold, where the pump is weakest. The datasheet
+       says that READY marks the end of the first pump-down after reset and is not a level
+       monitor.
+     - Rating runs named in the datasheet (section Operating conditions).
+   * - The core does not start at 0.95 V at ss_cold, cause untraced; the model decided from a
+       hand-set 0.7 V.
+     - serious for the model
+     - Traced: the kit's or2_2 that makes ready_clk cannot pull its inner NOR node up through
+       two series HVT PMOS at ss and 0 C, so the run flop never clocks (doc/notes/low-supply-stall.md).
+       It lies 120 mV below the rated supply, so it stays. The model's VDD_MIN is fitted at each
+       corner from a block run (model/decks/floor.spice).
+     - fit_vdd_min_v of the model bench at each corner; the logic bench on the tt fit.
+   * - The benches simulated the controller before its clock tree; the routed netlist's tree
+       drew 1.34 uA more in retention.
+     - minor
+     - The benches simulate the routed netlist (``make routed``), and the flow builds no clock
+       tree for the 16 sinks of the block (doc/notes/flow-clock-tree.md).
+     - Controller bench at tt: 1.257 uA (Yosys), 2.594 uA (routed with tree), 1.428 uA (routed,
+       no tree). retention_current in the CI run.
+   * - The prescaler fault's count differed between the README and the datasheet, and the
+       retention current was given without its corners.
+     - minor
+     - Every figure in both documents from the one CI run of the landing revision, currents as
+       ranges over the corners with their view.
+     - README and datasheet.

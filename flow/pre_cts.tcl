@@ -2,3 +2,8 @@ source [file join [file dirname [info script]] stage.tcl]
 
 # The tree builder moves CLK on cmpck_gate to its own buffer, which a dont_touch forbids.
 unset_dont_touch [get_cells {cmpck_gate cmpck_driver}]
+
+# No clock tree. The block holds 16 clock sinks within 40 um, where the wires skew CLK by a few
+# picoseconds, while every tree buffer toggles at 20 MHz in every mode and costs about
+# 0.15 uA of supply current against the 3 uA retention budget.
+set_cts_config -skip_nets {CLK ready_clk count_clk}

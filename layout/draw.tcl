@@ -62,15 +62,19 @@ proc device {name kind x y args} {
     shift $name [expr {$x - ($x1 + $x2) / 400.0}] [expr {$y - ($y1 + $y2) / 400.0}]
 }
 
-# MIM unit with its bottom plate's lower left corner at x y; flipped puts the
-# bottom-plate via strip on the left
-proc mim {name size x y flipped} {
+# MIM unit of any aspect with its bottom plate's lower left corner at x y; flipped puts
+# the bottom-plate via strip on the left
+proc mim_unit {name width length x y flipped} {
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size nx 1 ny 1
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $width l $length nx 1 ny 1
     select top cell
     edit
     select cell $name
     if {$flipped} {sideways}
     lassign [box values] x1 y1
     shift $name [expr {$x - $x1 / 200.0}] [expr {$y - $y1 / 200.0}]
+}
+
+proc mim {name size x y flipped} {
+    mim_unit $name $size $size $x $y $flipped
 }

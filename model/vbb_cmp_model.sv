@@ -4,7 +4,7 @@ module vbb_cmp_model #(
     parameter real V_SWITCH   = 0.0,       // VMID at which DEC changes, V
     parameter real T_DECIDE   = 3.0,       // CMPCK to DEC, ns
     parameter real Q_DECISION = 60e-15,    // supply charge a decision, C
-    parameter real VDD_MIN    = 0.7,       // below it the latch does not resolve, V
+    parameter real VDD_MIN    = 0.7,       // below it no CMPCK reaches the latch, V
     parameter real V_RETAIN   = 0.3        // below it the latch loses its state, V
 ) (
     input  logic CMPCK,

@@ -143,7 +143,7 @@ def plot_retention(spec, out):
         model = figures(spec / "model" / corner / "command.log")
         axis.axhline(model["iret_10ms_ua"], color=COLOURS[corner], linestyle="--", linewidth=0.8,
                      label=f"{corner} model, 10 ms mean")
-    axis.axvspan(0, 6, color="0.93")
+    axis.axvspan(0, 1, color="0.93")   # settling before the 16 us window
     axis.set_xlabel("time (us)")
     axis.set_ylabel("supply current (uA)")
     axis.set_ylim(bottom=0)

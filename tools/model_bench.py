@@ -35,6 +35,7 @@ BLOCKS = {
     "div": ("model/decks/div.spice",
             ["div_ratio_deep", "div_ratio_shallow", "div_current_na", "div_resistance_mohm"]),
     "ctrl": ("model/decks/ctrl.spice", ["ctrl_ret_na", "ctrl_fast_na", "ready_set"]),
+    "floor": ("model/decks/floor.spice", ["vdd_floor_v", "floor_bracket"]),
     "well": ("model/decks/well.spice",
              ["well_pf", "array_pa_09", "array_pa_06", "array_pa_03", "array_pa_00"]),
 }
@@ -42,7 +43,7 @@ BLOCKS = {
 WINDOW = (-0.75, -0.65)   # pump-down window around -0.70 V
 RELEASE = 100e-9          # RSTN release in both pump-down runs
 PERIOD = 50e-9            # CLK
-TRANSISTOR_STOP = "3.5u"  # end of the transistor pump-down run
+TRANSISTOR_STOP = "2.5u"  # end of the transistor pump-down run
 T_TRANSFER_NS = 5.0
 LOADS_UA = (2, 5, 10, 15, 20, 25, 30)   # fast-mode loads of the model's load sweep
 MINUTES = 25
@@ -54,7 +55,7 @@ UNITS = {
     "I_IDLE_WELL": ("_na", 1e9), "I_IDLE": ("_na", 1e9), "T_TRANSFER": ("_ns", 1), "V_SWITCH": ("_mv", 1e3),
     "T_DECIDE": ("_ns", 1), "Q_DECISION": ("_fc", 1e15), "I_CMP_IDLE": ("_na", 1e9), "RATIO": ("", 1),
     "R_DIV": ("_mohm", 1e-6), "I_CTRL_FAST": ("_ua", 1e6), "I_CTRL_RET": ("_ua", 1e6), "C_WELL": ("_pf", 1e12),
-    "I_ARRAY": ("_pa", 1e12), "G_ARRAY": ("_pa_per_v", 1e12),
+    "I_ARRAY": ("_pa", 1e12), "G_ARRAY": ("_pa_per_v", 1e12), "VDD_MIN": ("_v", 1),
 }
 
 
@@ -76,7 +77,7 @@ def prepare(folder):
         if not link.exists():
             link.symlink_to(ROOT / name)
     (folder / "build").mkdir(exist_ok=True)
-    for name in ("rtl", "saves"):
+    for name in ("rtl", "routed", "saves"):
         link = folder / "build" / name
         if not link.exists():
             link.symlink_to(ROOT / "build" / name)
@@ -112,7 +113,7 @@ def shorten_pumpdown(lines):
         raise BenchError("benches/pumpdown.spice no longer has one save list and one tran line")
     lines = list(lines)
     lines[saves[0]] = ".save v(vbb)"
-    lines[runs[0]] = f"tran 0.5n {TRANSISTOR_STOP}"
+    lines[runs[0]] = " ".join(["tran", "0.5n", TRANSISTOR_STOP] + lines[runs[0]].split()[3:])
     return lines
 
 
@@ -136,11 +137,13 @@ def simulate(name, folder):
 
 # FIT
 def fit(figures, vdd):
-    pump, cmp, div, ctrl, well = (figures[key] for key in ("pump", "cmp", "div", "ctrl", "well"))
+    pump, cmp, div, ctrl, well, floor = (figures[key] for key in ("pump", "cmp", "div", "ctrl", "well", "floor"))
     if cmp["cmp_bracket"] != 1 or cmp["decide_ok"] != 1:
         raise BenchError("the comparator did not decide on both sides of its switching point")
     if ctrl["ready_set"] != 1:
         raise BenchError("the controller run did not set READY")
+    if floor["floor_bracket"] != 1:
+        raise BenchError("the core made no decision at the top of the supply search")
     if abs(div["div_ratio_deep"] - div["div_ratio_shallow"]) > 0.01 * div["div_ratio_deep"]:
         raise BenchError("the divider ratio moves with VBB: a false operating point")
 
@@ -174,6 +177,7 @@ def fit(figures, vdd):
         "C_WELL": well["well_pf"] * 1e-12,
         "I_ARRAY": i_array,
         "G_ARRAY": g_array,
+        "VDD_MIN": floor["vdd_floor_v"],
     }
 
 

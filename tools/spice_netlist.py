@@ -29,8 +29,11 @@ def kit_ports(path, wanted):
     return ports
 
 
+# A routed netlist names nets _00_ and so on. ngspice reads 00 as ground outside a
+# subcircuit, so a name that starts with a digit gets a letter in front.
 def spice_name(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+    base = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+    return f"w{base}" if not base or base[0].isdigit() else base
 
 
 def main():

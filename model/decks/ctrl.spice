@@ -1,6 +1,6 @@
 * controller supply current in fast mode and in retention frames, pumps skipped
 
-.include build/rtl/vbb_ctrl.spice
+.include build/routed/vbb_ctrl.spice
 
 * SUPPLIES
 * The controller has its own supply, so its current holds nothing of the bench drivers.

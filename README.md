@@ -18,10 +18,10 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 | vbb_pump | circuits/vbb_pump.spice, drawn by layout/vbb_pump.tcl | two branches of 3 pF MIM flying cap (two units each), thick transfer NMOS in deep n-well (body on VBB) and thin discharge PMOS; 40 pF reservoir of stacked MIMs |
 | vbb_ecg | circuits/vbb_ecg.spice, drawn by layout/vbb_ecg.tcl | high-Vt PMOS latch on NC and ND, 0.5 pF auxiliary MIMs, two inverters with a thin switch and a thick cascode in each pull-up and a thick pull-down in an isolated p-well |
 | vbb_wells | circuits/vbb_wells.spice | not a drawn cell: the parasitic npn of each transfer source and the well junctions of the drawn cells, which neither the MOS models nor the extraction carry |
-| vbb_clkdrv | circuits/vbb_clkdrv.spice | non-overlap phases from PCK; dead time from a replica of the ECG pull-down; flying-cap and auxiliary-cap drivers |
-| vbb_cmp | circuits/vbb_cmp.spice | StrongARM with a PMOS input pair at 0 V common mode and a resistor in its tail, NAND latch, replica of VMID's impedance on the second input |
-| vbb_div | circuits/vbb_div.spice | 6 + 7 res_xhigh_po units of 0.5 MOhm from VREF to VBB, compensated with MIMs |
-| vbb_ctrl | rtl/vbb_ctrl.sv | mode synchroniser, ripple divide-by-16, pump clock gate, comparator clock, READY; synthesised to sky130_fd_sc_hd and simulated as transistors |
+| vbb_clkdrv | circuits/vbb_clkdrv.spice, drawn by layout/vbb_clkdrv.tcl | non-overlap phases from PCK; dead time from a replica of the ECG pull-down; flying-cap and auxiliary-cap drivers, each at the pin that faces its load |
+| vbb_cmp | circuits/vbb_cmp.spice, drawn by layout/vbb_cmp.tcl | StrongARM with a common-centroid PMOS input pair at 0 V common mode and a resistor in its tail, NAND latch, replica of VMID's impedance on the second input |
+| vbb_div | circuits/vbb_div.spice, drawn by layout/vbb_div.tcl | 6 + 7 interleaved res_xhigh_po units of 0.5 MOhm from VREF to VBB between dummies, compensated with MIMs |
+| vbb_ctrl | rtl/vbb_ctrl.sv | mode synchroniser, ripple divide-by-16, pump clock gate, comparator clock, READY; placed and routed by the stock flow, and simulated as the routed netlist of sky130_fd_sc_hd transistors |
 | vbbgen | circuits/vbbgen.spice | top level |
 
 ## Ports
@@ -39,56 +39,27 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row with its curves, the area, the lowest start-up supply and the comparator's noise estimate.
+The datasheet, doc/datasheet.md, holds the full results table with every row at every corner and its view, the ratings and the runs behind them, the areas and the curves. The figures here and there come from one CI run (`.ci/run` on a clean clone with ../shared beside it) of this revision's circuits, benches and configurations, at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, high R and C) and ff_hot (1.3 V, 70 C, low R and C). All five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller as its routed netlist of kit cells. signoff labels the transistor rows "met on the schematic" because the kit cells of the controller and of the benches' drivers have no layout of their own here.
 
-The figures below come from a CI run (`.ci/run` on a clean clone, which runs `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of this revision's circuits, layout scripts, benches and configurations, at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, high R and C) and ff_hot (1.3 V, 70 C, low R and C). The pump and the ECG are simulated from their drawn layout, extracted with capacitance only. The clock driver, comparator, divider and controller are simulated from their schematics with estimated wire loads, so signoff marks every row "met on the schematic". The mismatch rows use 10 fixed-seed samples at tt.
+`signoff run signoff/vbb_core.toml` ended in SIGNOFF PASS (DRC, LVS and extraction of the five cells, their five rows and the missing deep n-well fault). `signoff run signoff/vbbgen.toml` met 24 of its 26 rows and caught its three faults. The two misses are one failure at ff_hot, where a pump-down can overshoot the window by 1.5 pump steps (doc/notes/ff-hot-overshoot.md). Both stand in signoff/pending, so the sign-off is not complete.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Pump-down to -0.70 V within 50 mV (us) | at most 4 | 0.78 | 1.51 | 0.66 |
-| Largest voltage on a 1.8 V device, pump-down (V) | at most 1.95 | 1.63 | 1.60 | 1.69 |
-| Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.705 | -0.699 | -0.706 |
-| Same, 10 mismatch samples (V) | -0.75 to -0.65 | -0.714 to -0.700 | | |
-| Ripple, fast mode, 20 uA (mV) | at most 80 | 38 | 22 | 55 |
-| Efficiency, 35 kOhm (%) | at least 35 | 43.6 | 44.4 | 39.6 |
-| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.717 | -0.710 | -0.719 |
-| Same, 10 mismatch samples (V) | -0.75 to -0.65 | -0.726 to -0.706 | | |
-| Retention supply current (uA) | at most 3 | 1.53 | | |
-| Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 3.07 / 2.92 | 4.48 / 3.73 | 2.87 / 2.77 |
-| Largest voltage on a 1.8 V device, start-up (V) | at most 1.95 | 1.87 | 1.33 | 1.64 |
-| Whole sequence, worst level error (mV) | at most 50 | 16.4 | 9.0 | 21.0 |
-| Unregulated \|VBB\|/VDD, 1 uA (%), stretch | at least 90 | | 96.3 | |
-| Pump-down, model against transistors (%) | at most 15 | 0.19 | 2.36 | 2.60 |
-| Retention supply current over 10 ms, model (uA) | at most 3 | 1.55 | | |
-| Mean level in retention over 10 ms, model (V) | -0.75 to -0.65 | -0.713 | -0.707 | -0.716 |
-| Failed checks of the logic bench | 0 | 0 | | |
-| Unknown outputs after reset | 0 | 0 | | |
-| Violations after routing the controller | 0 | 0 | | |
-| Setup slack, slow / fast Liberty (ns) | at least 0 | 6.27 / 9.65 | | |
-| Hold slack, slow / fast Liberty (ns) | at least 0 | 1.72 / 0.14 | | |
+| Row | Limit | Worst (corner) |
+|---|---|---|
+| Pump-down to -0.70 V within 50 mV (us) | at most 4 | 3.55 (ff_hot) |
+| Mean level, fast mode, 20 uA, with mismatch (V) | -0.75 to -0.65 | -0.723 (ff_hot) |
+| Efficiency, 35 kOhm (%) | at least 35 | 36.0 (ff_hot) |
+| Mean level, retention, 5 nA, with mismatch (V) | -0.75 to -0.65 | -0.722 (tt, sample 2) |
+| Retention supply current (uA) | at most 3 | 1.77 (tt) |
+| Start-up from a 2 us ramp (us) | at most 6 | 4.98 (ss_cold, fast mode) |
+| Largest voltage on a 1.8 V device (V) | at most 1.95 | 1.62 (pump-down, ss_cold) |
+| Whole sequence, worst level error (mV) | at most 50 | 999 (ff_hot, missed); 15.7 (tt) |
+| Pump-down, model against transistors (%) | at most 15 | no figure at ff_hot (missed); 2.7 (tt) |
 
-Rows of our own, same run:
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Start-up, RSTN released at 1 us of the ramp, fast / retention (us) | at most 6 | 2.72 / 2.57 | 4.38 / 3.63 | 2.37 / 2.22 |
-| VBB at every rising edge of READY, release at 2 us (V) | -0.75 to -0.65 | -0.704 / -0.714 | -0.688 / -0.693 | -0.701 / -0.711 |
-| Same, release at 1 us (V) | -0.75 to -0.65 | -0.703 / -0.714 | -0.691 / -0.701 | -0.720 / -0.711 |
-| Pump periods in the retention window | at least 1 | 1 | 2 | 2 |
-| Pump periods in the retention phase of the whole sequence | at least 1 | 1 | 2 | 2 |
-| Pump current into VBB at -0.70 V, drawn core alone (uA) | at least 24 | 53.9 | 29.3 | 63.5 |
-
-The 1.87 V of stress_startup at tt sits on an inner node of the comparator's tail gate in one decision, and is an artefact of the 0.5 ns time step: the same deck with a 0.1 ns step, or with reltol=1e-4, reads 1.46 V there (worst device the discharge PMOS). See doc/notes/transient-step.md.
-
-The model rows come from the real-number model fitted at each corner, the logic rows from the RTL and the mapped gates, and the flow rows from the routed controller. Both configurations end in SIGNOFF PASS, and signoff/pending is empty.
-
-Planted faults, all four caught in the same run: a pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate), thin-oxide transfer NMOS in schematic and layout (stress_pumpdown reads 1.87 V at ss_cold to 2.29 V at ff_hot), the divider's 6 and 7 units exchanged (the model's retention level reads -0.536 to -0.524 V) and a prescaler that divides by 15 (2976 failures of the logic bench).
+The CI run (of revision 27aa70d, which differs from this one in documents only) took 29.2 minutes of wall time on 8 cores and 191.8 CPU-minutes (`time .ci/run`: 190.3 min user, 1.5 min system), and ended with exit 0, SIGNOFF PASS for vbb_core and SIGNOFF OPEN for vbbgen. Its top-level decks took, in CPU-seconds summed over their runs (each ngspice run single-threaded, read from the run folders' times): retention 3432 (13 runs), startup 2347 (12), function 1726 (3), fast 1308 (13), pumpdown 433 (3), unregulated 103 (1). The model bench took 364 s of wall time over its three corners, each running up to three decks at once, the three faults 287 s and the spec rows of vbb_core 47 s. An earlier CI run of the same circuits read the same figures in 29.8 minutes and 187.6 CPU-minutes. The previous landed CI took 226 CPU-minutes with two cells drawn. doc/notes/convergence.md compares every top-level deck with its 0.1 ns reference and gives the CPU cost of each setting.
 
 ## Real-number model
 
-model/ holds the generator as charge balances on VBB around the controller's own RTL, one module a block, and runs in Icarus. The bench `model` (tools/model_bench.py) runs six block decks at each corner through signoff's header and netlists, so the pump and ECG are the extracted ones, fits the laws with tools/model_fit.py, runs the model's pump-down and 10 ms of retention, and compares the pump-down with the transistor deck at the same corner. The pump law is q = min(C_PUMP (VDD - V_LOSS - |VBB|), Q_MAX) a period. doc/notes/model.md gives the equations, the fitted parameters at each corner and the comparison. `make model-params` refreshes model/params/tt.svh, the parameters that the logic bench uses.
-
-The CI run of the revision that added the datasheet took 31.9 minutes (1912 s) on 8 cores, of which 1685 s went to the rows of signoff/vbbgen.toml and 196 s to its three faults, so it runs about 2 minutes over the 30 minutes that CI aims at. The figures above come from the CI run of revision b6704a8, with the same circuits, benches and model, which took 2332 s while other simulations shared the machine. Rerun alone on an idle machine, the top-level decks cost 15 to 19 CPU-s per simulated microsecond at tt with the drawn cells extracted (pumpdown 18.8, fast 17.0, retention 14.2, start-up 15.2, function 14.5). The model bench takes about 3 CPU-minutes a corner (2 min 51 s at ss_cold), the flow about 1.5 CPU-minutes and the logic bench 17 s.
+model/ holds the generator as charge balances on VBB around the controller's own RTL, one module a block, and runs in Icarus. The bench `model` (tools/model_bench.py) runs seven block decks at each corner through signoff's header and netlists, so the analog cells are the extracted ones and the controller the routed one, fits the laws with tools/model_fit.py, runs the model's pump-down and 10 ms of retention, and compares the pump-down with the transistor deck at the same corner. The pump law is q = min(C_PUMP (VDD - V_LOSS - |VBB|), Q_MAX) a period, and the comparator decides only above the supply floor VDD_MIN fitted at the same corner. doc/notes/model.md gives the equations, the fitted parameters at each corner and the comparison. `make model-params` refreshes model/params/tt.svh, the parameters that the logic bench uses.
 
 ## Controller logic bench
 
@@ -104,7 +75,7 @@ The sequence starts with 16 power cycles. In each the supply is off for 1 us wit
 
 The reset test is the controller testbench of `make rtl-test` (tests/rtl/vbb_ctrl_tb.sv), whose unknown_outputs counts x or z on PCK, CMPCK and READY once reset is applied. tools/logic_bench.py compiles and runs both benches on the RTL and on the mapped gates with the kit's functional models, adds up each figure over the two views, and prints failures and unknown_outputs (and ideal_failures, the controller testbench's own checks). It is the bench `logic` of signoff/vbbgen.toml, and `make logic` runs it by hand into build/logic.
 
-`python3 tools/logic_bench.py` (the command of the bench `logic`), run after the model's latch gained its retention level, printed `failures = 0, unknown_outputs = 0, ideal_failures = 0`. It took 17 s, and its logs give:
+In the CI run of this revision the bench printed failures = 0 and unknown_outputs = 0, with the parameters fitted at tt from the drawn core. The table below is from an earlier hand run of `python3 tools/logic_bench.py` (the command of the bench `logic`), made after the model's latch gained its retention level and before the supply floor VDD_MIN was fitted, which printed `failures = 0, unknown_outputs = 0, ideal_failures = 0`. It took 17 s, and its logs give:
 
 | Figure | RTL | Gates |
 |---|---|---|
@@ -123,26 +94,32 @@ The reset test is the controller testbench of `make rtl-test` (tests/rtl/vbb_ctr
 
 The RTL and the gates get the same stimulus, but their counts differ. The gates' cells have a unit delay, so a reset or MODE change close to a CLK edge can fall on either side of it. We have not traced each difference.
 
-The planted fault prescaler_15 (tests/faults/prescaler_15.patch) makes the retention prescaler a counter that clears itself at 14. It was applied with `git apply` to a scratch clone, built with `make rtl` and run with the same command, which printed `failures=3774, unknown_outputs=0` (1887 on the RTL and 1887 on the gates, each a retention gap of 15 periods). `signoff run --only faults` was not run, because it cannot be limited to one fault.
+The planted fault prescaler_15 (tests/faults/prescaler_15.patch) makes the retention prescaler a counter that clears itself at 14. In the CI run of this revision signoff applied it to a copy, built it with `make rtl` and ran the bench, which counted 3144 failures (the row logic_bench).
 
 ## Drawn core
 
-| Cell | Size (um) | Area (um^2) |
-|---|---|---|
-| vbb_pump | 129.4 x 124.3 | 16079 |
-| vbb_ecg | 53.5 x 23.1 | 1234 |
+Areas as `signoff run signoff/vbb_core.toml` reads them from the layout in the CI run:
 
-Both cells are DRC clean in the kit's KLayout deck and in Magic, and match their schematics in LVS (`signoff run signoff/vbb_core.toml`). The pump, with the twelve stacked reservoir units below and the four flying-cap units, the transfer pair and the discharge pair above:
+| Cell | Size (um) | Area (um^2) | Notes |
+|---|---|---|---|
+| vbb_pump | 129.4 x 124.3 | 16079 | doc/notes/core-layout.md |
+| vbb_ecg | 53.5 x 23.1 | 1234 | doc/notes/core-layout.md |
+| vbb_cmp | 65.7 x 169.1 | 11121 | doc/notes/cmp-layout.md |
+| vbb_div | 62.2 x 171.9 | 10695 | doc/notes/div-layout.md |
+| vbb_clkdrv | 32.5 x 44.0 | 1431 | doc/notes/clkdrv-layout.md |
+| sum of the five | | 40560 | |
+
+Every cell is DRC clean in the kit's KLayout deck and in Magic, and matches its schematic in LVS. Each has a p+ ring on VSS, holds devices only, and labels its ports and the inner nets that the benches probe on metal. The comparator's input pair is a common-centroid array with dummies at both ends, the divider and the comparator's replica share one resistor unit with the 6 and 7 units interleaved, and the clock driver's outputs face the ECG and the pump. The pump, with the twelve stacked reservoir units below and the four flying-cap units, the transfer pair and the discharge pair above:
 
 ![vbb_pump](doc/img/vbb_pump.png)
 
-doc/notes/core-layout.md describes the floorplan, the wells and the extracted capacitance.
+The comparator, divider and clock driver are pictured in the datasheet.
 
 ## Use
 
 The project needs the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Icarus Verilog, Magic, OpenROAD), OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Set up and build (the controller netlist, the benches' save list and the GDS of the drawn cells, in build/):
+Set up and build (the controller's mapped and routed netlists, the benches' save list and the GDS of the drawn cells, in build/):
 
     python3 -m pip install -r requirements.txt && make
 
@@ -150,7 +127,7 @@ Run the tests and the sign-off, then print the pending list:
 
     make check
 
-`make check` runs the Icarus testbench of the controller on the RTL and on the mapped gates, the pytest tests of the measurement scripts in tools/, `signoff run signoff/vbb_core.toml` (DRC, LVS and extraction of the drawn pump and ECG, and the pump block bench on them) and `signoff run signoff/vbbgen.toml` (every row of the specification, with the drawn cells extracted). One bench at one corner runs with `signoff sim signoff/vbbgen.toml BENCH --corner tt --samples 0`, and on the schematic with `--schematic`. `make layout-png` renders the drawn cells into doc/img/ (KLayout's Python module). Outside CI, `make sweeps` runs the unregulated supply sweep at each corner into build/sweeps, and `make datasheet-plots` draws the datasheet's curves from the last sign-off run and the sweeps (matplotlib, from requirements-doc.txt). `make logic`, `make flow` and `make model-params` run the logic bench, the controller's flow and the model bench at tt by hand.
+`make check` runs the Icarus testbench of the controller on the RTL and on the mapped gates, the pytest tests of the measurement scripts in tools/, `signoff run signoff/vbb_core.toml` (DRC, LVS and extraction of the five drawn cells, and a block bench with a row of its own for each) and `signoff run signoff/vbbgen.toml` (every row of the specification, with the drawn cells extracted and the routed controller), and then prints the device, terminal pair and time of each stress maximum (`make stress-report`). One bench at one corner runs with `signoff sim signoff/vbbgen.toml BENCH --corner tt --samples 0`, and on the schematic with `--schematic`. `make layout-png` renders the drawn cells into doc/img/ (KLayout's Python module). Outside CI, `make sweeps` runs the unregulated supply sweep at each corner into build/sweeps, and `make datasheet-plots` draws the datasheet's curves from the last sign-off run and the sweeps (matplotlib, from requirements-doc.txt). `make logic`, `make flow` and `make model-params` run the logic bench, the controller's flow and the model bench at tt by hand.
 
 ## Layout of the project
 
@@ -158,7 +135,7 @@ Run the tests and the sign-off, then print the pending list:
 |---|---|
 | circuits/ | hand-written SPICE of every analog block and the top level |
 | rtl/ | the controller and its synthesis script |
-| layout/ | the Magic scripts that draw vbb_pump and vbb_ecg, their shared paint procedures (draw.tcl), and the GDS renderer |
+| layout/ | the Magic scripts that draw the five analog cells, their shared paint procedures (draw.tcl), and the GDS renderer |
 | benches/ | ngspice testbenches, the gain-cell array load model and the common device-under-test wrapper |
 | model/ | the real-number model, its block decks and the parameters fitted at tt |
 | flow/ | the stock OpenROAD flow script for the controller, its configuration and constraints |
@@ -178,17 +155,17 @@ Run the tests and the sign-off, then print the pending list:
 | count_clk | output of the prescaler clock gate | CLK, combinational, inverted |
 | PCK | port PCK | CLK, combinational |
 | CMPCK | port CMPCK | CLK, combinational, inverted |
-| count0 to count2 | Q of each prescaler stage, once the clock tree is built | falling edges of the stage before |
+| count0 to count2 | Q of each prescaler stage, after the clock-tree step | falling edges of the stage before |
 
-Results of `signoff sim signoff/vbbgen.toml flow` on this revision:
+Results of the bench `flow` in the CI run of this revision:
 
 | Figure | Limit | slow | fast | Worst |
 |---|---|---|---|---|
 | Routing violations (detailed-route DRC and antenna nets) | at most 0 | | | 0 (0 + 0) |
-| Setup slack (ns) | at least 0 | 6.270 | 9.649 | 6.270 |
-| Hold slack (ns) | at least 0 | 1.722 | 0.140 | 0.140 |
+| Setup slack (ns) | at least 0 | 6.360 | 9.661 | 6.360 |
+| Hold slack (ns) | at least 0 | 1.721 | 0.156 | 0.156 |
 
-The worst setup path is the pump latch's output into the PCK gate, which the latch reaches by borrowing after DEC arrives 15 ns after the falling CLK edge. The worst hold path is mode_meta to mode_fast at the fast corner. One run took 63 to 72 s of wall time and 74 to 88 CPU-s (two threads at most) on the shared machine.
+In the timing report of an earlier revision the worst setup path was the pump latch's output into the PCK gate, which the latch reaches by borrowing after DEC arrives 15 ns after the falling CLK edge, and the worst hold path mode_meta to mode_fast at the fast corner. We did not reread the paths for this revision. The flow builds no clock tree: the block has 16 clock sinks within about 40 um, and a tree of clkbuf_1 drew 1.34 uA in retention (doc/notes/flow-clock-tree.md). One run took 75 to 79 s of wall time.
 
 Notes on the constraints:
 

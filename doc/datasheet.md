@@ -1,6 +1,6 @@
 # vbbgen datasheet
 
-vbbgen holds the isolated p-well of a gain-cell eDRAM's write transistors at -0.70 V, so that their threshold rises and a stored level lasts longer between refreshes. It runs from a 1.1 to 1.3 V supply over 0 to 70 C in SKY130, with a 20 MHz clock and a 0.60 V reference. In fast mode it pumps the well down after wake-up and carries a 20 uA load. In retention mode it decides one clock period in 16 and holds the level on about 1.5 uA of supply current.
+vbbgen holds the isolated p-well of a gain-cell eDRAM's write transistors at -0.70 V, so that their threshold rises and a stored level lasts longer between refreshes. It runs from a 1.1 to 1.3 V supply over 0 to 70 C in SKY130, with a 20 MHz clock and a 0.60 V reference. In fast mode it pumps the well down after wake-up and carries a 20 uA load. In retention mode it decides one clock period in 16 and holds the level on 1.77 uA of supply current at tt (transistors, core extracted); the model reads 1.53 to 2.31 uA over the three corners.
 
 The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing from -VDD to +VDD and its discharge PMOS gates from -VDD to 0, driven by an enhanced pumping clock generator (ECG), after "A Negative Charge Pump Using Enhanced Pumping Clock for Low-Voltage DRAM", section 3. A StrongARM comparator with a PMOS input pair at 0 V common mode watches the midpoint of a resistive divider from VREF to VBB, and the controller skips every pump period in which the well is deep enough. The level is set by the divider ratio and VREF, and it is not trimmed.
 
@@ -17,10 +17,10 @@ The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing 
 |---|---|---|
 | vbb_pump | two 3 pF flying caps, thick transfer NMOS in deep n-well with body on VBB, thin discharge PMOS, 40 pF reservoir | extracted layout (C only) |
 | vbb_ecg | PMOS latch with 0.5 pF auxiliary caps, two inverters that drive the transfer and discharge gates | extracted layout (C only) |
-| vbb_clkdrv | non-overlap phases from PCK, flying-cap and auxiliary-cap drivers | schematic with estimated wire loads |
-| vbb_cmp | clocked StrongARM comparator, NAND latch | schematic |
-| vbb_div | 6 + 7 units of res_xhigh_po (6.5 MOhm), compensated with MIMs | schematic |
-| vbb_ctrl | mode synchroniser, divide-by-16 prescaler, pump clock gate, comparator clock, READY | sky130_fd_sc_hd netlist from Yosys, as transistors |
+| vbb_clkdrv | non-overlap phases from PCK, flying-cap and auxiliary-cap drivers | extracted layout (C only) |
+| vbb_cmp | clocked StrongARM comparator, NAND latch, replica of VMID's impedance | extracted layout (C only) |
+| vbb_div | 6 + 7 units of res_xhigh_po (6.5 MOhm), compensated with MIMs | extracted layout (C only) |
+| vbb_ctrl | mode synchroniser, divide-by-16 prescaler, pump clock gate, comparator clock, READY | routed netlist of sky130_fd_sc_hd cells, as transistors |
 
 ## Pins
 
@@ -33,91 +33,137 @@ The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing 
 | CLK | input | 20 MHz, 0 to VDD | |
 | MODE | input | 0 to VDD | 1 fast, 0 retention; asynchronous, fast mode within 3 CLK periods |
 | RSTN | input | 0 to VDD | active low, asynchronous |
-| READY | output | 0 to VDD | set once VBB has been found above the level and then at it; cleared only by RSTN |
+| READY | output | 0 to VDD | set once after reset, when VBB has been found above the level and then at it; cleared only by RSTN (see READY below) |
 
 ## Operating conditions
 
-| Parameter | Min | Typ | Max | Unit |
-|---|---|---|---|---|
-| VDD | 1.1 | 1.2 | 1.3 | V |
-| Temperature | 0 | 27 | 70 | C |
-| CLK frequency | | 20 | | MHz |
-| VREF | | 0.60 | | V |
-| Well load, fast mode | | 20 (35 kOhm) | 30 (model only) | uA |
-| Well load, retention mode | | 5 (140 MOhm) | | nA |
-| Well capacitance (array and routing) | | 50 | | pF |
-| VDD ramp at start-up | | 2 | | us |
+| Parameter | Min | Typ | Max | Unit | Transistor run that holds it |
+|---|---|---|---|---|---|
+| VDD | 1.1 | 1.2 | 1.3 | V | every row at ss_cold (1.1 V) and ff_hot (1.3 V) |
+| Temperature | 0 | 27 | 70 | C | every row at ss_cold (0 C) and ff_hot (70 C) |
+| CLK frequency | | 20 | | MHz | |
+| VREF | | 0.60 | | V | |
+| Well load, fast mode | | | 20 | uA | fast rows at ss_cold; rating run at 24 uA below |
+| Well load, retention mode | | 5 nA | 1 | uA | rating runs at 1 and 2 uA below |
+| Well capacitance (array and routing) | | 50 | | pF | every top-level bench |
+| VDD ramp at start-up | | 2 | | us | start-up rows |
 
-Every result below holds at three corners: tt (1.2 V, 27 C, typical resistors and capacitors), ss_cold (slow devices, 1.1 V, 0 C, high R and C) and ff_hot (fast devices, 1.3 V, 70 C, low R and C).
+Every result below holds at three corners: tt (1.2 V, 27 C, typical resistors and capacitors), ss_cold (slow devices, 1.1 V, 0 C, high R and C) and ff_hot (fast devices, 1.3 V, 70 C, low R and C), except the two rows at ff_hot that Results names.
+
+### Load ratings
+
+The pump is weakest at ss_cold, so the load ratings are set there. Each run is `signoff sim signoff/vbbgen.toml BENCH --corner ss_cold --samples 0 --at iload=I` on revision a3f36fd, whose circuits, benches and layout geometry this revision keeps, all five analog cells extracted and the controller routed. The decks run at the settings that doc/notes/convergence.md found to agree with their references.
+
+| Mode | Load | Mean VBB (V) | Pumped share | Supply current (uA) |
+|---|---|---|---|---|
+| fast | 20 uA (CI row) | -0.7006 | see Results | |
+| fast | 24 uA | -0.7001 | 52 of 64 periods | |
+| retention | 1 uA | -0.7044 | 10 of 20 decisions | 3.04 |
+| retention | 2 uA | -0.7002 | 19 of 20 decisions | 4.45 |
+
+We rate 20 uA in fast mode and 1 uA in retention, each with at least a fifth of the pump's capacity to spare at ss_cold. At 24 uA in fast mode the pump already runs four periods in five, and in an earlier revision (comparator from its schematic) 27 uA ran every period and held only -0.690 V, unregulated. At 2 uA in retention nearly every decision pumps. A larger load lifts VBB out of its window. The model's load curve below extends to 30 uA but is no rating.
+
+### READY
+
+READY rises once after each reset, at the first decision that finds VBB at the level after one that found it above, which ends the first pump-down. Only RSTN clears it. It does not follow the level afterwards: a load above its rating, or a brown-out of VDD, lets VBB rise out of its window while READY stays high. A system that needs to know the level at all times must watch VBB itself.
 
 ## Results
 
-Every figure below, and every curve but the supply sweep, comes from one CI run (`.ci/run` on a clean clone, which calls `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of revision b6704a8. It has the circuits, layout scripts, benches and model of this revision. The later commits shortened the transistor pump-down inside the model bench to 3.5 us (saving VBB alone), added benches that no row uses, and added this datasheet. The CI run of the revision that added the datasheet ended in SIGNOFF PASS for both configurations with the same fault figures. In the transistor rows vbb_pump and vbb_ecg are simulated from their drawn layout, extracted by Magic with capacitance only, and the clock driver, comparator, divider and controller from their schematics with estimated wire loads, so signoff labels these rows "met on the schematic". The model rows come from the real-number model fitted at the same corner (doc/notes/model.md). The mismatch rows use 10 fixed-seed samples at tt.
+Every figure below comes from one CI run (`.ci/run` on a clean clone with ../shared beside it, which calls `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of revision 27aa70d, which has this revision's circuits, layout scripts, benches and model. In the transistor rows all five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller from its routed netlist; signoff labels these rows "met on the schematic" because the kit cells have no layout here. The model rows come from the real-number model fitted at the same corner (doc/notes/model.md). The mismatch rows use 10 fixed-seed samples at tt. The decks' solver settings agree with 0.1 ns reference runs (doc/notes/convergence.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Pump-down to -0.70 V within 50 mV, fast mode, 50 pF (us) | at most 4 | 0.78 | 1.51 | 0.66 | transistors, core extracted |
-| Largest voltage on a 1.8 V device, pump-down (V) | at most 1.95 | 1.63 | 1.60 | 1.69 | transistors, core extracted |
-| Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.705 | -0.699 | -0.706 | transistors, core extracted |
-| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.714 to -0.700 | | | transistors, core extracted |
-| Ripple, fast mode, 20 uA (mV peak to peak) | at most 80 | 38 | 22 | 55 | transistors, core extracted |
-| Efficiency, 35 kOhm (%) | at least 35 | 43.6 | 44.4 | 39.6 | transistors, core extracted |
-| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.717 | -0.710 | -0.719 | transistors, core extracted |
-| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.726 to -0.706 | | | transistors, core extracted |
-| Retention supply current, 16 us (uA) | at most 3 | 1.53 | | | transistors, core extracted |
-| Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 3.07 / 2.92 | 4.48 / 3.73 | 2.87 / 2.77 | transistors, core extracted |
-| Largest voltage on a 1.8 V device, start-up (V) | at most 1.95 | 1.87 | 1.33 | 1.64 | transistors, core extracted |
-| Whole sequence, worst level error (mV) | at most 50 | 16.4 | 9.0 | 21.0 | transistors, core extracted |
-| Unregulated \|VBB\|/VDD at 1.1 V, 1 uA (%), stretch | at least 90 | | 96.3 | | transistors, core extracted |
-| Pump-down, model against transistors (%) | at most 15 | 0.19 | 2.36 | 2.60 | model |
-| Retention supply current, 10 ms (uA) | at most 3 | 1.55 | | | model |
-| Mean level, retention, 10 ms (V) | -0.75 to -0.65 | -0.713 | -0.707 | -0.716 | model |
+| Pump-down to -0.70 V within 50 mV, fast mode, 50 pF (us) | at most 4 | 0.78 | 1.66 | 3.55 | transistors, core extracted |
+| Largest voltage on a 1.8 V device, pump-down (V) | at most 1.95 | 1.62 | 1.62 | 1.59 | transistors, core extracted |
+| Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.709 | -0.701 | -0.723 | transistors, core extracted |
+| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.716 to -0.694 | | | transistors, core extracted |
+| Ripple, fast mode, 20 uA (mV peak to peak) | at most 80 | 38 | 21 | 26 | transistors, core extracted |
+| Efficiency, 35 kOhm (%) | at least 35 | 39.2 | 38.0 | 36.0 | transistors, core extracted |
+| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.715 | -0.707 | -0.721 | transistors, core extracted |
+| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.722 to -0.705 | | | transistors, core extracted |
+| Retention supply current, 16 us (uA) | at most 3 | 1.77 | | | transistors, core extracted |
+| Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 3.07 / 2.92 | 4.98 / 3.93 | 2.92 / 2.77 | transistors, core extracted |
+| Largest voltage on a 1.8 V device, start-up, fast / retention (V) | at most 1.95 | 1.46 / 1.46 | 1.31 / 1.30 | 1.59 / 1.59 | transistors, core extracted |
+| Whole sequence, worst level error (mV) | at most 50 | 15.7 | 9.5 | 999, missed | transistors, core extracted |
+| Unregulated \|VBB\|/VDD at 1.1 V, 1 uA (%), stretch | at least 90 | | 95.3 | | transistors, core extracted |
+| Pump-down, model against transistors (%) | at most 15 | 2.7 | 2.1 | no figure, missed | model |
+| Retention supply current, 10 ms (uA) | at most 3 | 1.79 | | | model |
+| Mean level, retention, 10 ms (V) | -0.75 to -0.65 | -0.714 | -0.708 | -0.718 | model |
 | Failed checks of the logic bench | 0 | 0 | | | RTL and gates around the model |
 | Unknown outputs after reset | 0 | 0 | | | RTL and gates |
 | Violations after routing | 0 | 0 | | | routed controller |
-| Setup slack, slow / fast Liberty (ns) | at least 0 | 6.27 / 9.65 | | | routed controller |
-| Hold slack, slow / fast Liberty (ns) | at least 0 | 1.72 / 0.14 | | | routed controller |
+| Setup slack, slow / fast Liberty (ns) | at least 0 | 6.36 / 9.66 | | | routed controller |
+| Hold slack, slow / fast Liberty (ns) | at least 0 | 1.72 / 0.16 | | | routed controller |
 
-The 1.87 V of the start-up stress row at tt falls on an inner node of the comparator's tail gate in one decision, and is an artefact of the 0.5 ns time step. The same deck with a 0.1 ns step, or with reltol=1e-4, reads 1.46 V (doc/notes/transient-step.md).
+The two misses at ff_hot have one cause. At 1.3 V a pumped period moves VBB by 34 to 40 mV near the level, and a decision taken just above the switching point lets 1.5 steps through, so the whole sequence set READY with VBB at -0.756 V, and the model bench's 2.5 us transistor pump-down ended below the window. The pump-down row is met at 3.55 us only because VBB climbs back into the window (doc/notes/ff-hot-overshoot.md). Both rows stand in signoff/pending.
+
+The stress maxima sit on the pump's discharge PMOS (x20, ND to E) or its x4 (F to NC) in most runs. At ss_cold in fast mode and at tt with the release at 1 us the largest is 1.31 to 1.37 V on the comparator latch's decb node against VSS, which rises about 0.2 V over VDD there, and in one ss_cold run 1.29 V on the clock driver's IA. `make check` prints the device, terminal pair and time of each.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Start-up, RSTN released at 1 us of the ramp, fast / retention (us) | at most 6 | 2.72 / 2.57 | 4.38 / 3.63 | 2.37 / 2.22 |
-| VBB at every rising edge of READY, release at 2 us (V) | -0.75 to -0.65 | -0.704 / -0.714 | -0.688 / -0.693 | -0.701 / -0.711 |
-| Same, release at 1 us (V) | -0.75 to -0.65 | -0.703 / -0.714 | -0.691 / -0.701 | -0.720 / -0.711 |
-| Pump periods in the retention window | at least 1 | 1 | 2 | 2 |
-| Pump periods in the retention phase of the whole sequence | at least 1 | 1 | 2 | 2 |
-| Pump current into VBB at -0.70 V, drawn core alone (uA) | at least 24 | 53.9 | 29.3 | 63.5 |
+| Start-up, RSTN released at 1 us of the ramp, fast / retention (us) | at most 6 | 2.77 / 2.62 | 4.88 / 3.83 | 2.37 / 2.27 |
+| VBB at every rising edge of READY, release at 2 us, fast / retention (V) | -0.75 to -0.65 | -0.702 / -0.712 | -0.694 / -0.703 | -0.725 / -0.711 |
+| Same, release at 1 us (V) | -0.75 to -0.65 | -0.709 / -0.724 | -0.693 / -0.701 | -0.716 / -0.738 |
+| Pump periods in the retention window | at least 1 | 1 | 2 | 1 |
+| Pump periods in the retention phase of the whole sequence | at least 1 | 1 | 1 | 1 |
 
-Four planted faults were caught in the same run: the pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate), thin-oxide transfer NMOS in schematic and layout (the pump-down stress row reads 1.87 to 2.29 V), the divider's 6 and 7 units exchanged (the model's retention level reads -0.536 to -0.524 V), and a prescaler that divides by 15 (the logic bench counts 2976 failures).
+Rows of the drawn cells, each on a bench that holds its block alone (signoff/vbb_core.toml, same run):
+
+| Row | Limit | Figure |
+|---|---|---|
+| Pump current into VBB at -0.70 V (uA) | at least 24 | 26.9 (ss_cold) to 63.4 |
+| Comparator offset at VMID, 10 samples at each corner (mV) | -9.2 to 9.2, the 20 mV mismatch budget at VBB | -6.59 (ff_hot, sample 9) to 0.80 |
+| Divider VMID at VBB = -0.70 V against its unit ratio (mV) | -2.3 to 2.3, the 5 mV budget at VBB | 0.11 at every corner; -0.64 to 1.77 over 10 samples |
+| Clock driver dead time at ss_cold into the drawn ECG and pump (ns) | at least 3.5, the ECG pull-down's fall | 6.34 |
+| Dead time less the ECG pull-down's fall (ns) | at least 0 | 0.55 (ff_hot) to 3.02 |
+
+Four planted faults were caught in the same run: the pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate), thin-oxide transfer NMOS in schematic and layout (the pump-down stress row reads 1.87 to 2.29 V), the divider's 6 and 7 units exchanged in schematic and layout (the model's retention level reads -0.538 to -0.524 V), and a prescaler that divides by 15 (the logic bench counts 3144 failures).
 
 ## Area
+
+Areas of the drawn cells as `signoff run signoff/vbb_core.toml` reads them in the CI run:
 
 | Cell | Size (um) | Area (um^2) |
 |---|---|---|
 | vbb_pump | 129.4 x 124.3 | 16079 |
 | vbb_ecg | 53.5 x 23.1 | 1234 |
+| vbb_cmp | 65.7 x 169.1 | 11121 |
+| vbb_div | 62.2 x 171.9 | 10695 |
+| vbb_clkdrv | 32.5 x 44.0 | 1431 |
+| sum of the analog cells | | 40560 |
 | vbb_ctrl (stock flow, die) | 50 x 50 | 2500 |
 
-The clock driver, comparator and divider are not drawn yet. The divider's res_xhigh_po units (13 of 0.69 x 158.5 um) and its three MIMs (2.0, 1.8 and 6.0 pF) will dominate their area.
+The cells are not yet assembled, so the sum holds no routing between them. The comparator's and the divider's heights are set by their rows of 158.5 um resistor units.
 
 ![vbb_pump](img/vbb_pump.png)
 
+The comparator: the input pair's two rows of common-centroid units at the top left, the latch and logic rows under them, the replica's four MIM units at the bottom left, and the replica's row of 15 resistor units on the right:
+
+![vbb_cmp](img/vbb_cmp.png)
+
+The divider: one row of 15 interleaved units between dummies, and the MIM column beside it:
+
+![vbb_div](img/vbb_div.png)
+
+The clock driver: three slabs of shared-diffusion rows, outputs at the bottom edge in the order P1, Q1, IA, IB, Q2, P2:
+
+![vbb_clkdrv](img/vbb_clkdrv.png)
+
 ## Curves
 
-`make datasheet-plots` draws these from the spec folder of the CI run (build/signoff/vbbgen/spec: the pump-down, start-up and retention waveforms, the model bench's output and values.csv) and from the output of `make sweeps`, with tools/datasheet_plots.py.
+`make datasheet-plots` draws these from the spec folder of a sign-off run (build/signoff/vbbgen/spec: the pump-down, start-up and retention waveforms, the model bench's output and values.csv) and from the output of `make sweeps`, with tools/datasheet_plots.py. The first four come from the CI run of this revision, all five analog cells extracted. The unregulated sweep comes from an earlier revision, as its caption says.
 
-Pump-down from 0 V in fast mode, transistors (core extracted) and the model fitted at the same corner. The grey band is the -0.75 to -0.65 V window:
+Pump-down from 0 V in fast mode, transistors (core extracted) and the model fitted at the same corner. The grey band is the -0.75 to -0.65 V window. At ff_hot the transistors overshoot below it and climb back at 3.65 us:
 
 ![pump-down](img/pumpdown.png)
 
-Mean level and efficiency in fast mode against load current. The lines are the model, the large dots the transistor rows at 20 uA (core extracted). The model reads 1 to 1.3 points of efficiency high at 20 uA:
+Mean level and efficiency in fast mode against load current. The lines are the model, the large dots the transistor rows at 20 uA (core extracted). The model curve is no rating (see Load ratings):
 
 ![load](img/load.png)
 
-Supply current in retention at 5 nA, averaged over 800 ns frames (one decision each) from the retention bench (transistors, core extracted), against the model's 10 ms mean. The grey span is the settling time before the 16 us window. Each step up is a frame with a pump period:
+Supply current in retention at 5 nA, averaged over 800 ns frames (one decision each) from the retention bench (transistors, core extracted), against the model's 10 ms mean. The grey span is the 1 us of settling before the 16 us window. Each step up is a frame with a pump period:
 
 ![retention current](img/retention_current.png)
 
@@ -125,13 +171,13 @@ Start-up at tt from a 2 us VDD ramp with every node at 0, RSTN released at the e
 
 ![start-up](img/startup.png)
 
-Unregulated \|VBB\|/VDD against VDD with 1 uA of load, every run from 0 V (make sweeps, doc/notes/unregulated-sweep.md; pump and ECG extracted, other blocks schematic). The large dot is the stretch row, whose run starts the well at -0.95 V. Below its start-up supply the core never pumps and the divider lifts VBB a few tens of millivolts above 0, so the ratio reads negative:
+Unregulated \|VBB\|/VDD against VDD with 1 uA of load, every run from 0 V (make sweeps on an earlier revision, doc/notes/unregulated-sweep.md; pump and ECG extracted, other blocks and the controller before routing from their schematics; not rerun here). The large dot is the stretch row, whose run starts the well at -0.95 V. Below its start-up supply the core never pumps and the divider lifts VBB a few tens of millivolts above 0, so the ratio reads negative:
 
 ![unregulated](img/unregulated.png)
 
 ## Start-up supply
 
-From 0 V, with VDD ramped in 2 us and VREF at VDD (`make sweeps`, doc/notes/unregulated-sweep.md; pump and ECG extracted, the other blocks from their schematics), the core starts at these supplies:
+From 0 V, with VDD ramped in 2 us and VREF at VDD (`make sweeps`, doc/notes/unregulated-sweep.md; pump and ECG extracted, the other blocks from their schematics), the core started at these supplies in an earlier revision (not rerun with the drawn comparator, divider and driver):
 
 | Corner | Starts at | Does not start at |
 |---|---|---|
@@ -139,11 +185,11 @@ From 0 V, with VDD ramped in 2 us and VREF at VDD (`make sweeps`, doc/notes/unre
 | ss_cold | 1.0 V | 0.95 V |
 | ff_hot | 0.75 V | 0.7 V |
 
-Below the threshold the comparator is never clocked (CMPCK stays low), so DEC keeps its power-up 0 and no period pumps. Whether the controller's cells or the CLK buffer stop there has not been traced. The lowest start at ss_cold leaves 0.1 V below the specified supply range.
+Below the threshold the comparator is never clocked (CMPCK stays low), so DEC keeps its power-up 0 and no period pumps. The cause is the kit's or2_2 that makes ready_clk, whose two series HVT PMOS cannot lift its inner node at ss and 0 C (doc/notes/low-supply-stall.md). The model bench's fitted decision floor in the CI run, with the drawn comparator and the routed controller, is 0.913 V at tt, 1.025 V at ss_cold and 0.781 V at ff_hot, which leaves 75 mV below the specified supply range at ss_cold.
 
 ## Comparator noise
 
-The input-referred noise below is an estimate from a .noise analysis at the start of integration (CMPCK high, outputs held at their reset level), integrated up to 1/(4 tdec), with the divider's kT/C counted for VMID and for its replica on the second input. It is not a transient noise simulation, because ngspice has none for a clocked circuit (`signoff sim signoff/vbbgen.toml cmp_noise --corner C --samples 0`, comparator and divider from their schematics, doc/notes/cmp-noise.md):
+The input-referred noise below is an estimate from a .noise analysis at the start of integration (CMPCK high, outputs held at their reset level), integrated up to 1/(4 tdec), with the divider's kT/C counted for VMID and for its replica on the second input. It is not a transient noise simulation, because ngspice has none for a clocked circuit (`signoff sim signoff/vbbgen.toml cmp_noise --corner C --samples 0 --schematic` on an earlier revision, comparator and divider from their schematics, doc/notes/cmp-noise.md; the bench names schematic devices, so it runs only with --schematic):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -155,6 +201,8 @@ This is about a twentieth of the comparator's offset at VBB (6.9 mV sigma), and 
 
 ## Known limits
 
-- The level error is untrimmed. Over 10 fixed-seed mismatch samples at tt the mean level spans -0.714 to -0.700 V in fast mode and -0.726 to -0.706 V in retention.
+- The level error is untrimmed. Over 10 fixed-seed mismatch samples at tt the mean level spans -0.716 to -0.694 V in fast mode and -0.722 to -0.705 V in retention.
+- At ff_hot a pump-down can end 1.5 pump steps past the switching point, below the window (doc/notes/ff-hot-overshoot.md).
+- The drawn comparator and clock driver cost about 3 points of fast-mode efficiency each against their schematics, from the wiring of nets that switch every period (doc/notes/cmp-layout.md, doc/notes/clkdrv-layout.md).
 - Magic counts the metal over metal inside a MIM as wiring, so the extracted pump carries about 3 % more capacitance on its plates than it has, and reads that much more current.
 - The kit gives no Liberty view below 1.28 V, so the controller's timing is signed off at 1.28 V (slow) and 1.95 V (fast). At 1.1 V it is covered by the transistor-level benches at ss_cold, not by static timing.

@@ -5,18 +5,18 @@ The model in model/ is the generator written as charge balances on VBB, around t
 | Module | Law | Parameters |
 |---|---|---|
 | vbb_pump_model | each pumped period moves q = min(C_PUMP (VDD - V_LOSS - \|VBB\|), Q_MAX) out of the well, half after each PCK edge; its supply charge is SUPPLY_RATIO q + C_SWITCH VDD | C_PUMP, V_LOSS, Q_MAX, SUPPLY_RATIO, C_SWITCH, I_IDLE, I_IDLE_WELL |
-| vbb_cmp_model | DEC = VMID > V_SWITCH, sampled on the rising CMPCK edge and valid T_DECIDE later; Q_DECISION of supply charge a decision; no decision below VDD_MIN | V_SWITCH, T_DECIDE, Q_DECISION, I_CMP_IDLE |
+| vbb_cmp_model | DEC = VMID > V_SWITCH, sampled on the rising CMPCK edge and valid T_DECIDE later; Q_DECISION of supply charge a decision; no decision below VDD_MIN | V_SWITCH, T_DECIDE, Q_DECISION, I_CMP_IDLE, VDD_MIN |
 | vbb_div_model | VMID = VREF - RATIO (VREF - VBB), and (VREF - VBB)/R_DIV into the well | RATIO, R_DIV |
 | vbb_well_model | C_WELL dVBB/dt = I_div + I_load + I_IDLE_WELL + I_ARRAY + G_ARRAY \|VBB\| - I_pump | C_WELL, I_ARRAY, G_ARRAY |
 | vbbgen_model | the blocks and vbb_ctrl; the clock overhead I_CMP_IDLE + I_IDLE + I_CTRL (I_CTRL_RET while the prescaler runs, else I_CTRL_FAST) | I_CTRL_FAST, I_CTRL_RET |
 
 Near VBB = 0 the transfer cannot finish within its half period, so the charge a period levels off. At ss_cold it is 2.66 pC at -0.11 V and 2.61 pC at -0.26 V, then falls by 3.6 pF for every volt deeper. A single line through all six levels put V_LOSS at -0.25 V there, which no pump can have. With the ceiling Q_MAX the line is fitted to the three deepest levels only, and V_LOSS comes out within 25 mV of zero at every corner. That agrees with the unregulated row, in which the pump reaches 96 % of VDD at 1 uA. The ECG drives the transfer gates over the full 2VDD, so the pump loses almost no voltage.
 
-T_TRANSFER (5 ns) and VDD_MIN (0.7 V) are set by hand, not fitted. The fitted currents and charges hold at the corner's own supply. Only the pump law carries VDD.
+T_TRANSFER (5 ns) is set by hand, not fitted. VDD_MIN is the lowest supply at which the routed controller clocks the comparator and DEC follows its input, found by bisection in a block run (model/decks/floor.spice, doc/notes/low-supply-stall.md). The fitted currents and charges hold at the corner's own supply. Only the pump law carries VDD.
 
 ## Fit
 
-`python3 tools/model_bench.py` is the command of the bench named model in signoff/vbbgen.toml. At each corner it runs six block decks through the corner's header and configured netlists (so vbb_pump and vbb_ecg are the extracted ones), three at a time, in its own run folder:
+`python3 tools/model_bench.py` is the command of the bench named model in signoff/vbbgen.toml. At each corner it runs seven block decks through the corner's header and configured netlists (so vbb_pump and vbb_ecg are the extracted ones), three at a time, in its own run folder:
 
 | Deck | Gives |
 |---|---|
@@ -25,6 +25,7 @@ T_TRANSFER (5 ns) and VDD_MIN (0.7 V) are set by hand, not fitted. The fitted cu
 | model/decks/div.spice | ratio at -0.9 and -0.5 V (they must agree within 1 %, or the resistors found a false operating point), current, resistance |
 | model/decks/ctrl.spice | controller current in retention frames and in fast mode, every period skipped |
 | model/decks/well.spice | capacitance on VBB at 1 MHz with every load in place; the array's leakage at four levels |
+| model/decks/floor.spice | the lowest supply at which a decision is made, 6.25 mV resolution |
 | benches/pumpdown.spice | the transistor pump-down, for the comparison |
 
 tools/model_fit.py fits the laws by least squares and writes the parameters as a SystemVerilog header (vbb_params.svh), then the bench compiles the model and runs a pump-down and 10 ms of retention at 5 nA after 100 us of settling. The leakage deck keeps ngspice's default gmin, as the top-level benches do, so I_ARRAY holds about 1 pA of simulator conductance at tt.

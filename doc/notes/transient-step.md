@@ -7,3 +7,5 @@ In the retention bench at ss_cold, on the extracted core, VBB settled at -0.739 
 Runs: a copy of the retention deck of `signoff run signoff/vbbgen.toml` at ss_cold, run by hand with ngspice, tran settings changed only.
 
 Every bench keeps the 0.5 ns step. The CPU time of CI is watched instead (see the closing figures in README).
+
+The decks have since been compared with 0.1 ns reference runs, and the pump-down, start-up and retention decks now run at a tighter reltol with a 5 ns maximum step (doc/notes/convergence.md).
