@@ -7,8 +7,8 @@ VDDC vddc 0 {vdd}
 VREFS vrefs 0 {vref}
 RREF vrefs vref 1k
 
-* WELL AT THE LEVEL
-VBBS vbbs 0 -0.7
+* WELL AT THE SWITCHING POINT
+VBBS vbbs 0 {-vref*8/7}
 RBB vbbs vbb 100
 CBB vbb 0 50p
 
@@ -44,7 +44,7 @@ HS2 sense2 0 VH2 1
 RAU auxmid 0 1meg
 RAL auxmid 0 1meg
 XCAU auxmid 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCAL auxmid 0 sky130_fd_pr__cap_mim_m3_1 w=28.1 l=31.5
+XCAL auxmid 0 sky130_fd_pr__cap_mim_m3_1 w=28.7 l=31.5
 CAW auxmid 0 83f
 VAUX auxin 0 dc 0 ac 1
 RAUX auxin 0 1k
@@ -94,11 +94,11 @@ reset
 op
 let itail_ua = 1e6*(i(vh1) + i(vh2))
 let idiv = -i(vrefs)
-let runit = (v(vref) - v(vmiddiv))/(6*idiv)
+let runit = (v(vref) - v(vmiddiv))/(7*idiv)
 set rupper = $&runit
 print v(xcmp.p1) v(xcmp.p2) v(xcmp.tail) itail_ua runit
-alter rau = 6*$rupper
-alter ral = 7*$rupper
+alter rau = 7*$rupper
+alter ral = 8*$rupper
 
 * NOISE
 * From 1 kHz, since slower noise drifts like an offset between decisions
@@ -134,7 +134,7 @@ let vn_div_uv_rms = $vndiv
 let vn_div_kit_uv_rms = $vnkit
 let vn_in_uv_rms = sqrt($vnp^2 + 2*$vndiv^2)
 let vn_out_in_uv_rms = sqrt($vno^2 + 2*$vndiv^2)
-let vn_vbb_uv_rms = vn_in_uv_rms*13/6
+let vn_vbb_uv_rms = vn_in_uv_rms*15/7
 print vn_pair_uv_rms vn_pair_flicker_uv_rms vn_cross_uv_rms vn_div_uv_rms vn_div_kit_uv_rms vn_out_in_uv_rms vn_in_uv_rms vn_vbb_uv_rms
 .endc
 .end

@@ -1,12 +1,21 @@
 # Pump-down overshoot at ff_hot
 
-With all five analog cells extracted, the CI run read two rows wrong at ff_hot. The whole sequence set READY with VBB at -0.756 V, so its level error reads 999 mV, and the transistor pump-down of the model bench still sat at -0.753 V when its 2.5 us run ended, so the agreement row has no figure. The pump-down row itself is met at 3.55 us, but only because VBB climbs back into the window at 3.65 us.
+With all five analog cells extracted, the CI run of revision 27aa70d read two rows wrong at ff_hot. The whole sequence set READY with VBB at -0.756 V, so its level error reads 999 mV, and the transistor pump-down of the model bench still sat at -0.753 V when its 2.5 us run ended, so the agreement row has no figure. The pump-down row itself was met at 3.55 us, but only because VBB climbed back into the window at 3.65 us.
 
 ## Cause
 
-The pump-down at ff_hot went from 0 V to -0.757 V, 54 mV past the switching point. At 1.3 V one pumped period moves VBB by 34 to 40 mV near the level. The comparator samples VMID as CLK falls, after the period's first half-transfer and before its second, and its decision acts one period later. A decision taken just above the switching point therefore lets one more whole period and the half-transfer in flight through, about 1.5 steps, and where the last sample lands relative to the switching point is a matter of phase.
+The comparator samples VMID as CLK falls. Each transfer of the pump settles with a time constant of 4 to 5 ns at ff_hot, so the sample sees a settled VBB, but the period's second half-transfer starts 1.6 ns later and is already committed. The decision then gates both halves of the next period. A decision taken just above the switching point therefore lets 1.5 steps through, and one taken just below it lets the half in flight through. A pump-down ends 0.5 to 1.5 steps past the switching point, depending on where the last sample falls, and in steady regulation the mean sits below the switching point by up to a step.
 
-We ran the pump-down deck at ff_hot with each of the three new cells in turn taken from its schematic (`signoff sim` with a copy of signoff/vbbgen.toml that drops one [[cell]] block):
+The pump-down deck at ff_hot (`signoff sim -j 1 signoff/vbbgen.toml pumpdown --corner ff_hot --samples 0`, core extracted) shows it around the last decisions:
+
+| Sample at CLK fall (ns) | VBB (mV) | VMID (mV) | Decision |
+|---|---|---|---|
+| 795.5 | -671.3 | 15.19 | pump |
+| 845.5 | -707.3 | -1.31 | pump, 0.02 mV above the switching point at -1.33 mV |
+| 895.5 | -741.1 | -16.87 | stop, DEC falls 2.8 ns after CMPCK |
+| lowest | -757.4 | | |
+
+At 1.3 V one pumped period moves VBB by 34 to 38 mV near the level, so the worst pump-down ends about 55 mV below the switching point, which was at -0.703 V. The earlier revisions passed the row by the luck of phase. We ran the same deck with each new cell taken from its schematic in turn, and each change alone moved the last sample across the switching point:
 
 | Cells extracted | VMID at the sample at 0.846 us (mV) | Decision | Lowest VBB (V) | t_pumpdown_us |
 |---|---|---|---|---|
@@ -15,8 +24,31 @@ We ran the pump-down deck at ff_hot with each of the three new cells in turn tak
 | divider from its schematic | not read | not read | not read | 3.697 |
 | clock driver from its schematic | not read | not read | not read | 0.655 |
 
-The extracted comparator switches at -1.33 mV at ff_hot (the model bench's fit), 1.1 mV below the schematic's, and the drawn driver shifts the transfer's timing. Either change alone moves the last sample across the switching point. The earlier revisions passed this row by the same luck of phase.
+The regulated means of the same CI run show the same offset, below the switching point by about half a step: -0.723 V in fast mode at ff_hot, -0.709 V at tt and -0.701 V at ss_cold.
 
-## What it means
+## Fixes weighed
 
-At ff_hot the worst phase ends a pump-down about 1.5 steps past the switching point, about -0.755 V with the switching point at -0.703 V, and comparator mismatch adds up to 20 mV either way. The level budget does not hold a 55 mV overshoot at that corner. A fix has to shorten the step near the level, or let the decision see the whole transfer (a comparator clock that follows the falling-edge transfer, which costs decision time at ss_cold). Neither was tried here. Both rows stand in signoff/pending.
+- A later comparator clock, so that the sample follows the second half-transfer. That transfer takes about 20 ns to settle at ff_hot, and at ss_cold the comparator needs 18 ns of the 25 ns half period from CLK to DEC, so no delay fits both corners.
+- A decision at each CLK edge, each gating the next half-transfer, which cuts the overshoot to one step. It needs a second comparator or one twice as fast, and the comparator's 1.98 uA at ff_hot would then cost about 2 points of fast-mode efficiency, which has 1.0 point to spare.
+- A larger reservoir. Steps of 28 mV at 1.3 V need about 28 pF more on VBB, 29 % over the model's fitted 99.8 pF (7000 um^2 of stacked MIM). Pump-down and start-up slow down in proportion, and scaling the 2.98 us that the ss_cold start-up takes after its ramp puts it at about 5.8 us against its 6 us limit. This is an estimate, not a run.
+- A switching point above the target. The decisions stay as they are and the whole spread of levels moves up, so that the regulated means centre on -0.70 V over the corners and the worst pump-down at 1.3 V ends inside the window.
+
+## Attempts
+
+1. The landed divider, 6 + 7 units, switching point -0.703 V at ff_hot: the CI run of 27aa70d above, level error 999 mV at ff_hot.
+2. The switching point moved to -0.686 V by a lower reference, VREF = 0.58775 V = 0.6 V x (7/6) / (8/7), with the landed core extracted (`signoff sim -j 1 signoff/vbbgen.toml function --corner ff_hot --samples 0 --at vref=0.58775`, and the same for ss_cold and for the pump-down deck). This stands in for a divider ratio of 8/7 before any layout was drawn:
+
+| Run | Landed, VREF 0.6 V | Switching point moved, VREF 0.58775 V |
+|---|---|---|
+| function, ff_hot: VBB at READY (V) | -0.7558 | -0.7230 |
+| function, ff_hot: retention / fast mean (V) | -0.7274 / -0.7233 | -0.7099 / -0.7040 |
+| function, ff_hot: level error (mV) | 999 | 9.9 |
+| function, ss_cold: retention / fast mean (V) | not rerun | -0.6961 / -0.6860 |
+| function, ss_cold: level error (mV) | 9.5 (CI run) | 14.0 |
+| pump-down, ff_hot: lowest VBB (V), t_pumpdown_us | -0.7574, 3.547 | -0.7246, 0.658 |
+
+3. The divider redrawn as 7 units from VREF to VMID and 8 from VMID to VBB, so that VMID crosses 0 V at VBB = -0.6 V x 8/7 = -0.6857 V, the comparator's VRN replica redrawn to match, and VREF back at 0.6 V (doc/notes/div-units-7-8.md, doc/notes/cmp-replica-7-8.md). Its figures are those of the CI run named in the datasheet.
+
+## What is left
+
+The overshoot itself is unchanged: at 1.3 V a pump-down still ends 0.5 to 1.5 steps below the switching point. With the switching point at -0.686 V the worst case is about -0.74 V at ff_hot, and comparator mismatch adds up to 14 mV at VBB either way (the worst sample of the comparator's offset row), which no row runs with a pump-down.
