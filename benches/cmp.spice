@@ -37,15 +37,19 @@ set vdd = $&vddv
 let halfv = vddv/2
 set half = $&halfv
 
-* VBB change for 1 mV at VMID (13/6)
-set gain = 2.16667
+* VBB change for 1 mV at VMID (15/7)
+set gain = 2.14286
+
+* ideal switching point, VMID at 0 V
+let vswv = -8*v(vrefs)/7
+set vsw = $&vswv
 
 * res_xhigh_po can converge to a false operating point, so VMID is checked against the unit ratio.
-let vmidx = (7*v(vref) + 6*v(vbb))/13
+let vmidx = (8*v(vref) + 7*v(vbb))/15
 let opfault = abs(v(vmid) - vmidx) gt 1m
 set opok = 1
 if opfault
-  echo "ERROR: divider operating point off the 6:7 ratio"
+  echo "ERROR: divider operating point off the 7:8 ratio"
   set opok = 0
 end
 
@@ -53,8 +57,10 @@ end
 * Bisection on the VBB source, one decision a run. Each run starts from its own operating point,
 * so VMID is settled and the result carries no memory of the previous step. At both ends of the
 * range the latch starts in the wrong state, so a comparator that never decides is caught.
-set lo = -0.73
-set hi = -0.67
+let lov = $vsw - 0.03
+set lo = $&lov
+let hiv = $vsw + 0.03
+set hi = $&hiv
 set bracket = 1
 alterparam vbbset = $lo
 alterparam decinit = $vdd
@@ -91,7 +97,7 @@ alterparam vbbset = $trip
 reset
 tran 0.1n 30n
 meas tran vbbtrip find v(vbb) at=10n > /dev/null
-let offset_mv = (vbbtrip + 0.7)*1000
+let offset_mv = (vbbtrip - ($vsw))*1000
 if $bracket eq 0
   echo "ERROR: the VBB range does not bracket the switching point"
   let offset_mv = 1e3

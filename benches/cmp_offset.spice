@@ -7,7 +7,7 @@ VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
 
 * VMID SOURCE
-* A copy of the comparator's own VRN network (six units parallel to seven, and the two MIMs)
+* A copy of the comparator's own VRN network (seven units parallel to eight, and the two MIMs)
 * stands in for the divider. It has the divider's Thevenin resistance and capacitance, so a kick
 * lands on both inputs alike, and the divider's own mismatch stays out of the comparator's offset.
 VMS vms 0 {vmidset}
@@ -16,18 +16,20 @@ XSA2 sa1  sa2 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XSA3 sa2  sa3 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XSA4 sa3  sa4 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XSA5 sa4  sa5 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
-XSA6 sa5  vms 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XSA6 sa5  sa6 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XSA7 sa6  vms 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XSB1 vmid sb1 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XSB2 sb1  sb2 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XSB3 sb2  sb3 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XSB4 sb3  sb4 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XSB5 sb4  sb5 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XSB6 sb5  sb6 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
-XSB7 sb6  vms 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XSB7 sb6  sb7 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XSB8 sb7  vms 0 sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XCSU1 vmid vms sky130_fd_pr__cap_mim_m3_1 w=16.54 l=30
 XCSU2 vmid vms sky130_fd_pr__cap_mim_m3_1 w=16.54 l=30
-XCSL1 vmid vms sky130_fd_pr__cap_mim_m3_1 w=14.75 l=30
-XCSL2 vmid vms sky130_fd_pr__cap_mim_m3_1 w=14.75 l=30
+XCSL1 vmid vms sky130_fd_pr__cap_mim_m3_1 w=15.06 l=30
+XCSL2 vmid vms sky130_fd_pr__cap_mim_m3_1 w=15.06 l=30
 
 * COMPARATOR CLOCK
 VCK ckin 0 pulse(0 {vdd} 2n 1n 1n 24n 50n)

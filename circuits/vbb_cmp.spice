@@ -56,27 +56,29 @@ XMLB3 decb rstb nb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMLB4 nb   DEC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VRN REPLICA
-* Six units parallel to seven, the same units as the divider, so VRN sees the divider's
+* Seven units parallel to eight, the same units as the divider, so VRN sees the divider's
 * Thevenin resistance at every corner and a kick lands on both inputs alike.
 XRA1 vrn  ra1  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRA2 ra1  ra2  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRA3 ra2  ra3  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRA4 ra3  ra4  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRA5 ra4  ra5  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
-XRA6 ra5  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRA6 ra5  ra6  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRA7 ra6  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRB1 vrn  rb1  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRB2 rb1  rb2  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRB3 rb2  rb3  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRB4 rb3  rb4  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRB5 rb4  rb5  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRB6 rb5  rb6  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
-XRB7 rb6  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRB7 rb6  rb7  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRB8 rb7  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 
 * The divider's two MIMs, top plates on VRN. The kit draws at most 30 um a side,
 * so each is two units of the same area.
-XCRU1 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=16.54 l=30
+XCRU1 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=16.54 l=30 ; the divider's XCU, 4 x 16 x 15.32
 XCRU2 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=16.54 l=30
-XCRL1 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=14.75 l=30
-XCRL2 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=14.75 l=30
+XCRL1 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=15.06 l=30 ; the divider's XCL, 4 x 16 x 13.95
+XCRL2 vrn VSS sky130_fd_pr__cap_mim_m3_1 w=15.06 l=30
 
 .ends vbb_cmp

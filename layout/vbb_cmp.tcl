@@ -3,7 +3,7 @@ set pair_w       1.335  ;# pfet_01v8, twelve fingers a side (16.02 um)
 set pair_l       0.5
 set unit_l       158.5  ;# res_xhigh_po_0p69, the divider's unit
 set upper_w      16.54  ;# cap_mim_m3_1, two units for XCRU, 30 um long
-set lower_w      14.75  ;# cap_mim_m3_1, two units for XCRL
+set lower_w      15.06  ;# cap_mim_m3_1, two units for XCRL
 set mim_l        30
 
 # KIT SPACINGS
@@ -398,13 +398,13 @@ stack $spine_x(vrn) $vrn_y 2 4
 set spine_y1(vrn) $vrn_y
 
 # REPLICA UNITS
-# D B A B A ... B D: seven B units at the odd places and six A units at the even
+# D B A B A ... B D: eight B units at the odd places and seven A units at the even
 # ones share one centroid. Heads join on metal 2 above and below the row, two
 # levels each, so that the interleaved pairs can cross.
 set unit_x0 [expr {$x_right + 1.5}]
 set unit_y 81.33
 box 0um 0um 0um 0um
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p69 xr l $unit_l nx 15 guard 0
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p69 xr l $unit_l nx 17 guard 0
 select top cell
 edit
 select cell xr
@@ -416,10 +416,10 @@ set head_off [expr {$unit_l / 2.0 + 1.08}]
 
 # joins: end, level, first unit, last unit; level 0 goes to the ring
 set joins {
-    top 1 1 2 top 2 3 5 top 1 4 6 top 2 7 9 top 1 8 10 top 2 11 13 top 0 12 12
-    top 0 0 0 top 0 14 14
+    top 1 1 2 top 2 3 5 top 1 4 6 top 2 7 9 top 1 8 10 top 2 11 13 top 1 12 14
+    top 0 15 15 top 0 0 0 top 0 16 16
     bottom 1 1 3 bottom 2 2 4 bottom 1 5 7 bottom 2 6 8 bottom 1 9 11 bottom 2 10 12
-    bottom 0 13 13 bottom 0 0 0 bottom 0 14 14
+    bottom 1 13 15 bottom 0 14 14 bottom 0 0 0 bottom 0 16 16
 }
 set cell_y1 -3.5
 set cell_y2 [expr {$head_top + 2.6}]
@@ -475,7 +475,7 @@ rect via1 [expr {0.2 - $plate_x}] [expr {$cell_y1 + 0.12}] [expr {$plate_x - 0.2
 rect via2 [expr {0.2 - $plate_x}] [expr {$cell_y1 + 0.12}] [expr {$plate_x - 0.2}] [expr {$cell_y1 + 0.40}]
 
 # VSS SUBSTRATE RING
-set cell_x2 [expr {$unit_x0 + 14 * $unit_pitch + 2.0}]
+set cell_x2 [expr {$unit_x0 + 16 * $unit_pitch + 2.0}]
 tap_ring psubdiff psc $cell_x1 $cell_y1 $cell_x2 $cell_y2
 
 # PINS AND LABELS
