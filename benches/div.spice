@@ -2,7 +2,7 @@ vbb_div alone at the level
 
 * REFERENCE AND WELL
 VREF vref 0 {vref}
-VBB vbb 0 -0.70
+VBB vbb 0 {-vref * 8 / 7}
 
 * DEVICE UNDER TEST
 XDIV vref vmid vbb 0 vbb_div

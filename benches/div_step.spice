@@ -6,7 +6,7 @@ VREFS vrefs 0 {vref}
 RREF vrefs vref 1k
 
 * WELL
-* 50 mV down at 20 ns; with the MIMs in balance VMID follows by 6/13 of it at once
+* 50 mV down at 20 ns; with the MIMs in balance VMID follows by 7/15 of it at once
 VBB vbb 0 pwl(0 -0.70 20n -0.70 21n -0.75)
 
 * DEVICE UNDER TEST

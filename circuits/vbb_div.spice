@@ -7,7 +7,8 @@ XRU2 nu1   nu2   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRU3 nu2   nu3   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRU4 nu3   nu4   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRU5 nu4   nu5   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
-XRU6 nu5   VMID  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRU6 nu5   nu6   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRU7 nu6   VMID  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 
 * LOWER STRING, VMID TO VBB
 XRL1 VMID  nl1   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
@@ -16,21 +17,23 @@ XRL3 nl2   nl3   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRL4 nl3   nl4   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRL5 nl4   nl5   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRL6 nl5   nl6   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
-XRL7 nl6   VBB   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRL7 nl6   nl7   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
+XRL8 nl7   VBB   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 
 * COMPENSATION
 * Top plates sit on VMID, so the bottom-plate load lands on the driven nodes.
-* The lower MIM is 6/7 of the upper one plus 83 fF on VMID (comparator gate and wiring), trimmed
-* on a VBB step with the comparator idle. The kit's MIM generator stops at 30 um a side, so each
-* capacitor is drawn as units 16 um wide with the same total.
+* The lower MIM is 7/8 of the upper one plus about 95 fF on VMID, trimmed on a VBB step with the
+* comparator idle. Besides the comparator gate and wiring, the 95 fF holds a share of the resistor
+* bodies' capacitance to the substrate, which grows with every unit in the strings. The kit's MIM
+* generator stops at 30 um a side, so each capacitor is drawn as units 16 um wide with the same total.
 XCU1 VMID VREF sky130_fd_pr__cap_mim_m3_1 w=16 l=15.32  ; 4 x 0.502 pF, keeps the kick at VMID near 5 mV
 XCU2 VMID VREF sky130_fd_pr__cap_mim_m3_1 w=16 l=15.32
 XCU3 VMID VREF sky130_fd_pr__cap_mim_m3_1 w=16 l=15.32
 XCU4 VMID VREF sky130_fd_pr__cap_mim_m3_1 w=16 l=15.32
-XCL1 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=13.66  ; 4 x 0.448 pF, see above
-XCL2 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=13.66
-XCL3 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=13.66
-XCL4 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=13.66
+XCL1 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=14.02  ; 4 x 0.460 pF, see above
+XCL2 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=14.02
+XCL3 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=14.02
+XCL4 VMID VBB  sky130_fd_pr__cap_mim_m3_1 w=16 l=14.02
 
 * VREF DECOUPLING
 * Holds VREF during a comparator kick. Without it the kick through the upper MIM sees the

@@ -1,10 +1,10 @@
 # SIZES
 set unit_w       0.69   ;# res_xhigh_po, the comparator's VRN replica unit
 set unit_l       158.5
-set units        15     ;# dummy, 13 string units interleaved, dummy
+set units        17     ;# dummy, 15 string units interleaved, dummy
 set mim_w        16     ;# cap_mim_m3_1, every unit two to a row
 set upper_l      15.32  ;# XCU, four units
-set lower_l      13.66  ;# XCL, four units
+set lower_l      14.02  ;# XCL, four units
 set decouple_l   23.0   ;# XCD, eight units
 
 # KIT SPACINGS
@@ -29,16 +29,17 @@ snap internal
 cellname rename (UNNAMED) vbb_div
 
 # RESISTOR ROW
-# Positions 1 to 13 alternate lower and upper units (L U L ... U L), so both
-# strings have their centroid on position 7; 0 and 14 are dummies on VSS.
-# The upper string runs 2 4 ... 12 from VREF to VMID, the lower 13 11 ... 1
-# from VMID to VBB, each turning at the row's ends.
-device xr sky130_fd_pr__res_xhigh_po_0p69 [unit_x 7] 0 w $unit_w l $unit_l nx $units guard 0
+# Positions 1 to 15 alternate lower and upper units (L U L ... U L), so both
+# strings have their centroid on position 8; 0 and 16 are dummies on VSS.
+# The upper string runs 2 4 ... 14 from VREF to VMID, the lower 15 13 ... 1
+# from VMID to VBB, each turning at the row's ends. With seven upper units
+# VREF leaves the bottom of the row, while VMID and VBB stay at the top.
+device xr sky130_fd_pr__res_xhigh_po_0p69 [unit_x 8] 0 w $unit_w l $unit_l nx $units guard 0
 set via_y 80.25   ;# pad middle, on the 5 nm grid so that every cut keeps its size
 set track_y [expr {$pad_y2 + 1.0}]
 
 # upper links on metal 2 over the pads, lower links on metal 1 beyond them
-foreach side {1 -1} links {{{4 6} {8 10}} {{2 4} {6 8} {10 12}}} {
+foreach side {1 -1} links {{{2 4} {6 8} {10 12}} {{4 6} {8 10} {12 14}}} {
     foreach link $links {
         lassign $link a b
         set y [expr {$side * $via_y}]
@@ -47,7 +48,7 @@ foreach side {1 -1} links {{{4 6} {8 10}} {{2 4} {6 8} {10 12}}} {
         rect m2 [expr {[unit_x $a] - 0.2}] [expr {$y - 0.2}] [expr {[unit_x $b] + 0.2}] [expr {$y + 0.2}]
     }
 }
-foreach side {1 -1} links {{{1 3} {5 7} {9 11} {12 13}} {{3 5} {7 9} {11 13}}} {
+foreach side {1 -1} links {{{3 5} {7 9} {11 13} {14 15}} {{1 3} {5 7} {9 11} {13 15}}} {
     foreach link $links {
         lassign $link a b
         set y1 [expr {$side * ($pad_y2 - 0.1)}]
@@ -116,21 +117,21 @@ rect via1 [expr {$col_x0 + 1.2}] [expr {$ring_y1 + 0.12}] [expr {$col_x1 - 1.2}]
 rect via2 [expr {$col_x0 + 1.2}] [expr {$ring_y1 + 0.12}] [expr {$col_x1 - 1.2}] [expr {$ring_y1 + 0.40}]
 
 # VMID
-# pads 12 and 13 up to the top of the VMID sheet, the shortest route in the cell
+# pads 14 and 15 up to the top of the VMID sheet, the shortest route in the cell
 set vmid_y [expr {$track_y}]
-set vmid_x [expr {([unit_x 12] + [unit_x 13]) / 2.0}]
+set vmid_x [expr {([unit_x 14] + [unit_x 15]) / 2.0}]
 stack $vmid_x $vmid_y 1 4
 rect m4 [expr {$vmid_x - 0.3}] [expr {$vmid_y - 0.3}] [expr {$col_mid + 0.3}] [expr {$vmid_y + 0.3}]
 rect m4 [expr {$col_mid - 0.3}] [expr {$top(xcu) - $plate_in - 0.1}] [expr {$col_mid + 0.3}] [expr {$vmid_y + 0.3}]
 
 # VREF
-# pad 2 over the row on metal 3 to the XCU bottom plate, then down the right
-# side on metal 4 from the XCU strip into the XCD top plate
-set vref_y [expr {$track_y + 1.5}]
-stack [unit_x 2] $via_y 1 3
-rect m3 [expr {[unit_x 2] - 0.2}] $via_y [expr {[unit_x 2] + 0.2}] [expr {$vref_y + 0.2}]
-rect m3 [expr {[unit_x 2] - 0.2}] [expr {$vref_y - 0.2}] [expr {$col_x0 + 3.0}] [expr {$vref_y + 0.2}]
-rect m3 [expr {$col_x0 + 2.2}] [expr {$top(xcu) - 0.1}] [expr {$col_x0 + 3.0}] [expr {$vref_y + 0.2}]
+# pad 2 down below the row on metal 4 and up into the XCD top plate; XCU takes
+# VREF from there through its strips on the right side
+set vref_y [expr {-($track_y + 1.5)}]
+stack [unit_x 2] -$via_y 1 4
+rect m4 [expr {[unit_x 2] - 0.3}] [expr {$vref_y - 0.3}] [expr {[unit_x 2] + 0.3}] -$via_y
+rect m4 [expr {[unit_x 2] - 0.3}] [expr {$vref_y - 0.3}] [expr {$col_mid + 2.0}] [expr {$vref_y + 0.3}]
+rect m4 [expr {$col_mid - 2.0}] [expr {$vref_y - 0.3}] [expr {$col_mid + 2.0}] [expr {$bottom(xcd) + $plate_in + 0.1}]
 set strip_y [expr {($top(xcu) + $bottom(xcu)) / 2.0}]
 rect m4 [expr {$col_x1 - 0.3}] [expr {$strip_y - 0.4}] [expr {$vref_x + 0.4}] [expr {$strip_y + 0.4}]
 set band_y [expr {$top(xcd) + 0.3}]
@@ -139,16 +140,16 @@ rect m4 [expr {$col_mid - 2.0}] $band_y [expr {$vref_x + 0.4}] [expr {$band_y + 
 rect m4 [expr {$col_mid - 2.0}] [expr {$top(xcd) - $plate_in - 0.1}] [expr {$col_mid + 2.0}] [expr {$band_y + 0.6}]
 
 # VBB
-# pad 1 to the left of the column on metal 4, up into the XCL strip
-set vbb_y [expr {-$via_y}]
+# pad 1 along the top of the row on metal 4, down the left of the column into the XCL strip
+set vbb_y $via_y
 stack [unit_x 1] $vbb_y 1 4
 rect m4 [expr {[unit_x 1] - 0.3}] [expr {$vbb_y - 0.3}] [expr {$vbb_x + 0.4}] [expr {$vbb_y + 0.3}]
 set strip_y [expr {($top(xcl) + $bottom(xcl)) / 2.0}]
-rect m4 [expr {$vbb_x - 0.4}] [expr {$vbb_y - 0.3}] [expr {$vbb_x + 0.4}] [expr {$strip_y + 0.4}]
+rect m4 [expr {$vbb_x - 0.4}] [expr {$strip_y - 0.4}] [expr {$vbb_x + 0.4}] [expr {$vbb_y + 0.3}]
 rect m4 [expr {$vbb_x - 0.4}] [expr {$strip_y - 0.4}] [expr {$col_x0 + 0.3}] [expr {$strip_y + 0.4}]
 
 # PINS
-pin VREF metal3 [unit_x 5] [expr {$vref_y - 0.2}] [unit_x 6] [expr {$vref_y + 0.2}] 1
+pin VREF metal4 [unit_x 5] [expr {$vref_y - 0.3}] [unit_x 6] [expr {$vref_y + 0.3}] 1
 pin VMID metal4 [expr {$col_mid - 0.3}] [expr {$vmid_y - 0.3}] [expr {$col_mid + 0.3}] [expr {$vmid_y + 0.3}] 2
 pin VBB metal4 [expr {$vbb_x - 0.4}] [expr {$vbb_y - 0.3}] [expr {$vbb_x + 0.4}] [expr {$vbb_y + 0.3}] 3
 pin VSS metal1 [expr {$cell_x1 + 0.09}] [expr {-$cell_y + 0.09}] [expr {$cell_x1 + 0.42}] [expr {-$cell_y + 0.42}] 4
