@@ -20,7 +20,7 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 | vbb_wells | circuits/vbb_wells.spice | not a drawn cell: the parasitic npn of each transfer source and the well junctions of the drawn cells, which neither the MOS models nor the extraction carry |
 | vbb_clkdrv | circuits/vbb_clkdrv.spice, drawn by layout/vbb_clkdrv.tcl | non-overlap phases from PCK; dead time from a replica of the ECG pull-down; flying-cap and auxiliary-cap drivers, each at the pin that faces its load |
 | vbb_cmp | circuits/vbb_cmp.spice, drawn by layout/vbb_cmp.tcl | StrongARM with a common-centroid PMOS input pair at 0 V common mode and a resistor in its tail, NAND latch, replica of VMID's impedance on the second input |
-| vbb_div | circuits/vbb_div.spice, drawn by layout/vbb_div.tcl | 6 + 7 interleaved res_xhigh_po units of 0.5 MOhm from VREF to VBB between dummies, compensated with MIMs |
+| vbb_div | circuits/vbb_div.spice, drawn by layout/vbb_div.tcl | 7 + 8 interleaved res_xhigh_po units of 0.5 MOhm from VREF to VBB between dummies, compensated with MIMs |
 | vbb_ctrl | rtl/vbb_ctrl.sv | mode synchroniser, ripple divide-by-16, pump clock gate, comparator clock, READY; placed and routed by the stock flow, and simulated as the routed netlist of sky130_fd_sc_hd transistors |
 | vbbgen | circuits/vbbgen.spice | top level |
 
@@ -31,7 +31,7 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 | VDD | supply | 1.1 to 1.3 V | also ties the deep n-well |
 | VSS | supply | 0 V | |
 | VBB | output | -0.70 V | to the array's isolated p-well |
-| VREF | input | 0.60 V | divider reference, about 0.2 uA |
+| VREF | input | 0.60 V | divider reference, about 0.17 uA |
 | CLK | input | 20 MHz, 0 to VDD | |
 | MODE | input | 0 to VDD | 1 fast, 0 retention; asynchronous, fast takes effect within 3 CLK periods |
 | RSTN | input | 0 to VDD | active low |
@@ -104,12 +104,12 @@ Areas as `signoff run signoff/vbb_core.toml` reads them from the layout in the C
 |---|---|---|---|
 | vbb_pump | 129.4 x 124.3 | 16079 | doc/notes/core-layout.md |
 | vbb_ecg | 53.5 x 23.1 | 1234 | doc/notes/core-layout.md |
-| vbb_cmp | 65.7 x 169.1 | 11121 | doc/notes/cmp-layout.md |
-| vbb_div | 62.2 x 171.9 | 10695 | doc/notes/div-layout.md |
+| vbb_cmp | 68.1 x 169.1 | 11517 | doc/notes/cmp-layout.md, doc/notes/cmp-replica-7-8.md |
+| vbb_div | 64.6 x 171.9 | 11097 | doc/notes/div-layout.md, doc/notes/div-units-7-8.md |
 | vbb_clkdrv | 32.5 x 44.0 | 1431 | doc/notes/clkdrv-layout.md |
-| sum of the five | | 40560 | |
+| sum of the five | | 41358 | |
 
-Every cell is DRC clean in the kit's KLayout deck and in Magic, and matches its schematic in LVS. Each has a p+ ring on VSS, holds devices only, and labels its ports and the inner nets that the benches probe on metal. The comparator's input pair is a common-centroid array with dummies at both ends, the divider and the comparator's replica share one resistor unit with the 6 and 7 units interleaved, and the clock driver's outputs face the ECG and the pump. The pump, with the twelve stacked reservoir units below and the four flying-cap units, the transfer pair and the discharge pair above:
+Every cell is DRC clean in the kit's KLayout deck and in Magic, and matches its schematic in LVS. Each has a p+ ring on VSS, holds devices only, and labels its ports and the inner nets that the benches probe on metal. The comparator's input pair is a common-centroid array with dummies at both ends, the divider and the comparator's replica share one resistor unit with the 7 and 8 units interleaved, and the clock driver's outputs face the ECG and the pump. The pump, with the twelve stacked reservoir units below and the four flying-cap units, the transfer pair and the discharge pair above:
 
 ![vbb_pump](doc/img/vbb_pump.png)
 

@@ -19,7 +19,7 @@ The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing 
 | vbb_ecg | PMOS latch with 0.5 pF auxiliary caps, two inverters that drive the transfer and discharge gates | extracted layout (C only) |
 | vbb_clkdrv | non-overlap phases from PCK, flying-cap and auxiliary-cap drivers | extracted layout (C only) |
 | vbb_cmp | clocked StrongARM comparator, NAND latch, replica of VMID's impedance | extracted layout (C only) |
-| vbb_div | 6 + 7 units of res_xhigh_po (6.5 MOhm), compensated with MIMs | extracted layout (C only) |
+| vbb_div | 7 + 8 units of res_xhigh_po (7.5 MOhm), compensated with MIMs | extracted layout (C only) |
 | vbb_ctrl | mode synchroniser, divide-by-16 prescaler, pump clock gate, comparator clock, READY | routed netlist of sky130_fd_sc_hd cells, as transistors |
 
 ## Pins
@@ -29,7 +29,7 @@ The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing 
 | VDD | supply | 1.1 to 1.3 V | also biases the deep n-wells |
 | VSS | supply | 0 V | substrate |
 | VBB | output | -0.70 V | to the array's isolated p-well |
-| VREF | input | 0.60 V | divider reference, 0.2 uA |
+| VREF | input | 0.60 V | divider reference, 0.17 uA |
 | CLK | input | 20 MHz, 0 to VDD | |
 | MODE | input | 0 to VDD | 1 fast, 0 retention; asynchronous, fast mode within 3 CLK periods |
 | RSTN | input | 0 to VDD | active low, asynchronous |
@@ -52,16 +52,16 @@ Every result below holds at three corners: tt (1.2 V, 27 C, typical resistors an
 
 ### Load ratings
 
-The pump is weakest at ss_cold, so the load ratings are set there. Each run is `signoff sim signoff/vbbgen.toml BENCH --corner ss_cold --samples 0 --at iload=I` on revision a3f36fd, whose circuits, benches and layout geometry this revision keeps, all five analog cells extracted and the controller routed. The decks run at the settings that doc/notes/convergence.md found to agree with their references.
+The pump is weakest at ss_cold, so the load ratings are set there. Each run is `signoff sim -j 1 signoff/vbbgen.toml BENCH --corner ss_cold --samples 0 --at iload=I` on revision 5899fb8, whose circuits, layout scripts and fast and retention decks this revision keeps, all five analog cells extracted and the controller routed. The decks run at the settings that doc/notes/convergence.md found to agree with their references.
 
 | Mode | Load | Mean VBB (V) | Pumped share | Supply current (uA) |
 |---|---|---|---|---|
-| fast | 20 uA (CI row) | -0.7006 | see Results | |
-| fast | 24 uA | -0.7001 | 52 of 64 periods | |
-| retention | 1 uA | -0.7044 | 10 of 20 decisions | 3.04 |
-| retention | 2 uA | -0.7002 | 19 of 20 decisions | 4.45 |
+| fast | 20 uA (CI row) | see Results | see Results | |
+| fast | 24 uA | -0.6862 | 47 of 63 periods | |
+| retention | 1 uA | -0.6892 | 8 of 20 decisions | 2.79 |
+| retention | 2 uA | -0.6866 | 17 of 20 decisions | 4.21 |
 
-We rate 20 uA in fast mode and 1 uA in retention, each with at least a fifth of the pump's capacity to spare at ss_cold. At 24 uA in fast mode the pump already runs four periods in five, and in an earlier revision (comparator from its schematic) 27 uA ran every period and held only -0.690 V, unregulated. At 2 uA in retention nearly every decision pumps. A larger load lifts VBB out of its window. The model's load curve below extends to 30 uA but is no rating.
+We rate 20 uA in fast mode and 1 uA in retention, each with at least a fifth of the pump's capacity to spare at ss_cold. At 24 uA in fast mode the pump runs three periods in four, and in an earlier revision (comparator from its schematic) 27 uA ran every period and held only -0.690 V, unregulated. At 2 uA in retention nearly every decision pumps, and the supply current exceeds the 3 uA of the retention row. A larger load lifts VBB out of its window. The model's load curve below extends to 30 uA but is no rating.
 
 ### READY
 
@@ -129,10 +129,10 @@ Areas of the drawn cells as `signoff run signoff/vbb_core.toml` reads them in th
 |---|---|---|
 | vbb_pump | 129.4 x 124.3 | 16079 |
 | vbb_ecg | 53.5 x 23.1 | 1234 |
-| vbb_cmp | 65.7 x 169.1 | 11121 |
-| vbb_div | 62.2 x 171.9 | 10695 |
+| vbb_cmp | 68.1 x 169.1 | 11517 |
+| vbb_div | 64.6 x 171.9 | 11097 |
 | vbb_clkdrv | 32.5 x 44.0 | 1431 |
-| sum of the analog cells | | 40560 |
+| sum of the analog cells | | 41358 |
 | vbb_ctrl (stock flow, die) | 50 x 50 | 2500 |
 
 The cells are not yet assembled, so the sum holds no routing between them. The comparator's and the divider's heights are set by their rows of 158.5 um resistor units.

@@ -1,5 +1,7 @@
 # Comparator and divider (vbb_cmp, vbb_div)
 
+This note was written for the divider of 6 and 7 units. The divider and the replica now have 7 and 8 units (Divider of 7 and 8 units; Comparator replica for the 7 and 8 unit divider).
+
 The divider sets VMID from VREF and VBB, and the comparator decides once per CMPCK pulse whether VMID is above VRN, which sits at 0 V behind a replica of the divider's source impedance. The decision is held on DEC by a NAND set-reset latch until the next pulse.
 
 ## Divider

@@ -1,5 +1,7 @@
 # Divider layout
 
+This note describes the divider of 6 and 7 units. It now has 7 and 8 units on a row of 17 places, with the same unit, column and routes; Divider of 7 and 8 units gives the changes and their runs.
+
 vbb_div is drawn by layout/vbb_div.tcl with the kit's generators for the resistor row and every MIM unit, and plain paint for links, routes and the substrate ring. `make layout` writes build/layout/vbb_div.gds and `make layout-png` renders doc/img/vbb_div.png. The cell is judged in signoff/vbb_core.toml (DRC, LVS, capacitance-only extraction and the divider rows) and simulated from its extraction in signoff/vbbgen.toml.
 
 ## Floorplan

@@ -47,7 +47,18 @@ The regulated means of the same CI run show the same offset, below the switching
 | function, ss_cold: level error (mV) | 9.5 (CI run) | 14.0 |
 | pump-down, ff_hot: lowest VBB (V), t_pumpdown_us | -0.7574, 3.547 | -0.7246, 0.658 |
 
-3. The divider redrawn as 7 units from VREF to VMID and 8 from VMID to VBB, so that VMID crosses 0 V at VBB = -0.6 V x 8/7 = -0.6857 V, the comparator's VRN replica redrawn to match, and VREF back at 0.6 V (doc/notes/div-units-7-8.md, doc/notes/cmp-replica-7-8.md). Its figures are those of the CI run named in the datasheet.
+3. The divider redrawn as 7 units from VREF to VMID and 8 from VMID to VBB, so that VMID crosses 0 V at VBB = -0.6 V x 8/7 = -0.6857 V, the comparator's VRN replica redrawn to match, and VREF back at 0.6 V (Divider of 7 and 8 units; Comparator replica for the 7 and 8 unit divider). All five cells extracted, the controller routed: `signoff sim -j 3 signoff/vbbgen.toml function --corner ff_hot,tt,ss_cold --samples 0` with the function deck as it stood (26 us, retention from READY to 22 us), `signoff sim -j 1 signoff/vbbgen.toml pumpdown --corner ff_hot --samples 0` and `signoff sim -j 2 signoff/vbbgen.toml model --corner ff_hot,tt --samples 0`:
+
+| Run | ff_hot | tt | ss_cold |
+|---|---|---|---|
+| function: VBB at READY (V) | -0.7231 | -0.7271 | -0.7076 |
+| function: retention / fast mean (V) | -0.7107 / -0.7038 | -0.7033 / -0.6916 | -0.6969 / -0.6866 |
+| function: level error (mV), limit 50 | 10.7 | 8.4 | 13.4 |
+| function: pump periods in the retention phase | 1 | 0 | 1 |
+| pump-down: t_pumpdown_us, limit 4 | 0.658 | | |
+| model: pump-down agreement (%), limit 15 | 2.58 | 2.72 | |
+
+Both rows of signoff/pending are met at every corner run. The retention phase of the whole sequence at tt now held no pump, because the wake-up ends 41 mV below the new switching point and the well drifts back up at about 1.8 mV/us; the deck's retention phase was lengthened for it (Retention phase of the whole sequence). The CI run named in the datasheet gives the figures of the landing revision.
 
 ## What is left
 
