@@ -16,11 +16,12 @@ rref vrefsrc vref 1k
 .param iload=5n
 rload vbb 0 {0.7/iload}
 
-* The well starts 25 mV above the level. Wake-up pumps it about 20 mV below the switching
-* point at tt, so the first retention pump falls near the middle of the window: a pump at
-* the window's edge is in or out on a fraction of a millivolt, and the current moves by a
-* fifth. The window counts its pump periods, so a pump that never runs in retention shows.
-.ic v(vbb)=-0.675
+* The well starts 31 mV above the switching point (-0.686 V). Wake-up pumps it about 19 mV
+* below the switching point at tt, so the first retention pump falls near the middle of the
+* window (9.0 us at tt, 5.0 us at ss_cold, 10.6 us at ff_hot): a pump at the window's edge is
+* in or out on a fraction of a millivolt, and the current moves by a fifth. The window counts
+* its pump periods, so a pump that never runs in retention shows.
+.ic v(vbb)=-0.655
 
 * SOLVER
 * At the default reltol and a 0.5 ns step the comparator's switching point moved by 3 mV and the

@@ -1,12 +1,13 @@
 # Convergence of the top-level decks
 
-A transient figure of the sign-off counts only where the deck's settings give the same figure as a reference run with a 0.1 ns step: within 10 mV for a voltage and 1 % for a time, current or efficiency. We compared every top-level deck at tt. tools/reference.sh takes the run folder of a `signoff sim ... --samples 0` run, changes only the tran line (0.1 ns step, no maximum step, so ngspice never steps over 0.1 ns), keeps every option of the deck, and runs the bench's own post command on the result.
+A transient figure of the sign-off counts only where the deck's settings give the same figure as a reference run with a 0.1 ns step: within 10 mV for a voltage and 1 % for a time, current or efficiency. We compared every top-level deck at tt, and the function deck at ff_hot as well. tools/reference.sh takes the run folder of a `signoff sim ... --samples 0` run, changes only the tran line (0.1 ns step, no maximum step, so ngspice never steps over 0.1 ns), keeps every option of the deck, and runs the bench's own post command on the result.
 
-The comparisons ran on three states of the design, all with the routed controller:
+The comparisons ran on four states of the design, all with the routed controller:
 
 - A: pump and ECG extracted, the other analog blocks from their schematics.
 - B: A with the divider and the first compact clock driver drawn and extracted.
 - C: all five analog cells drawn and extracted (the comparator and clock driver of this revision's first merge, before their wiring was cut down).
+- D: all five analog cells as drawn now, with the divider and the comparator's replica of 7 and 8 units; only the function deck was compared on it.
 
 The comparator and clock driver were redrawn after these runs to cut their wiring, and no deck was compared again on the redrawn cells. Their settings are those found here.
 
@@ -18,13 +19,13 @@ The comparator and clock driver were redrawn after these runs to cut their wirin
 | startup | KLU, reltol=1e-4 | 0.5 ns, at most 5 ns | stress figure |
 | retention | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | switching point and idle current |
 | fast | KLU, default reltol | 0.5 ns | agrees as it was |
-| function | KLU, default reltol | 0.5 ns | agrees as it was |
+| function | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | 34 us since its retention phase grew; the cheapest setting that agrees at ff_hot |
 | unregulated, unregulated_start | KLU, default reltol | 0.5 ns | agrees as it was |
 
 ## What failed at the old settings
 
 - **Stress in start-up and pump-down.** At the default reltol the inner node of a series stack with both devices off drifts. In start-up (A, startmode 1) ng1 of the comparator's tail-gate stack rose to 1.84 V above VSS and xmg5 read 1.881 V from ng1 to setb. The reference reads 1.450 V on the pump's discharge PMOS (x20, ND to E). The same drift took the pump-down maximum to xmg4 at 1.616 V, where the reference reads 1.609 V on x20, so the figure agreed by chance and named the wrong device. Gear integration at the default reltol left the na node of the comparator's latch at 1.492 V.
-- **Retention window.** With the well started at -0.70 V the wake-up pumped it to -0.748 V and the first retention pump came after the 18 us run at tt, so the window held none and the pump-period row failed. From -0.69 V the first pump came at 17.0 us, at the window's edge, where it fell in or out of the window on a fraction of a millivolt. The deck now starts at -0.675 V and its first retention pump falls near 9.8 us.
+- **Retention window.** With the well started at -0.70 V the wake-up pumped it to -0.748 V and the first retention pump came after the 18 us run at tt, so the window held none and the pump-period row failed. From -0.69 V the first pump came at 17.0 us, at the window's edge, where it fell in or out of the window on a fraction of a millivolt. The deck then started at -0.675 V and its first retention pump fell near 9.8 us. Since the switching point moved to -0.686 V it starts at -0.655 V, and the pump falls at 9.0 us (Retention phase of the whole sequence, section Retention deck).
 - **Retention.** At the default reltol and 0.5 ns (B) the comparator switched with VBB 3.4 mV shallower than in the reference, so the retention pump came 1.6 us earlier, and the idle supply current read 1.438 uA against 1.391 uA. The level agreed within 2.8 mV, but the supply current differed by 3.0 %. A 0.25 ns step at the default reltol still read 2.0 % high.
 
 ## Comparisons
@@ -50,11 +51,34 @@ Bench figures at the deck's settings against the reference at tt, startmode 1 an
 | | | | vbb_ripple_mv | 37.69 | 37.62 | 0.1 mV |
 | | | | efficiency_pct | 38.231 | 38.292 | 0.16 % |
 | function | A | default, 0.5 ns | level_error_mv | 17.97 | 14.50 (default reltol) | 3.5 mV |
+| function | D | 3e-4, 5 ns | see Whole sequence at 34 us | | | |
 | unregulated | C | default, 0.5 ns | vbb_ratio_pct | 97.928 | 97.930 | 0.002 % |
 
 The references of the C rows keep reltol=1e-4, also where the deck runs at 3e-4 or the default, so each is at least as tight as the deck it checks. The references of the A and B rows marked "default reltol" kept the deck's default reltol.
 
 The fast deck's dead_time_ns (0.73 against 0.81 ns in the reference, C) does not converge at 0.5 ns, because the event is shorter than the step. No row uses it. The dead time is judged on the clock driver's block bench (benches/clkdrv.spice), whose step is 0.05 ns.
+
+## Whole sequence at 34 us
+
+State D: all five cells extracted with the divider and the comparator's replica of 7 and 8 units (Divider of 7 and 8 units), the controller routed. The function deck's retention phase grew from 22 to 30 us (Retention phase of the whole sequence), and at its old settings (default reltol, 0.5 ns, no maximum step given, so ngspice keeps every step at 0.5 ns or less) the 34 us deck took 710 s. The deck's own run (`signoff sim -j 3 signoff/vbbgen.toml function --corner tt,ss_cold,ff_hot --samples 0`) and two other settings, each a copy of its run.sp with one line changed, were compared with one reference each at tt and ff_hot (`tools/reference.sh`, 0.1 ns step, reltol=3e-4 kept: 2484 s and 2368 s):
+
+| Corner | Figure | Reference | default, 0.5 ns | default, 5 ns | 3e-4, 5 ns (deck) |
+|---|---|---|---|---|---|
+| tt | vbb_at_ready (V) | -0.7276 | -0.7271 | -0.7296 | -0.7298 |
+| | vbb_ret (V) | -0.7055 | -0.7050 | -0.7102 | -0.7047 |
+| | vbb_fast (V) | -0.6920 | -0.6925 | -0.6906 | -0.6918 |
+| | droop_mv | 22.9 | 26.9 | 23.5 | 26.6 |
+| | level_error_mv | 8.02 | 7.54 | 10.23 | 8.23 |
+| | ret_pump_periods | 1 | 1 | 1 | 1 |
+| ff_hot | vbb_at_ready (V) | -0.7232 | -0.7231 | -0.7256 | -0.7253 |
+| | vbb_ret (V) | -0.7038 | -0.7085 | -0.7061 | -0.7047 |
+| | vbb_fast (V) | -0.6978 | -0.7038 | -0.7105 | -0.6951 |
+| | droop_mv | 35.2 | 34.8 | 33.1 | 33.2 |
+| | level_error_mv | 3.84 | 8.50 | 10.54 | 4.88 |
+| | ret_pump_periods | 1 | 2 | 1 | 1 |
+| | seconds of one single-threaded run | 2368 to 2484 | 706 to 711 | 395 to 397 | about 550 |
+
+The deck's setting, reltol=3e-4 with a 5 ns maximum step, agrees with the reference within 3.7 mV at both corners (droop_mv at tt) and counts the same retention pump. The default reltol with a 5 ns step misses at ff_hot by 12.7 mV on vbb_fast, and the old setting counts a second retention pump at ff_hot. The fast-mode mean over its 2 us window moves by up to 13 mV with the setting, because the decisions after the load step fall at other phases; the row takes the worst of the retention and fast errors against a 50 mV limit. The seconds were read with `time` while up to six other runs shared the machine; the deck's own three runs took 1659 CPU seconds together.
 
 ## Cost
 
