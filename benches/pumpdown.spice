@@ -16,9 +16,10 @@ rref vrefsrc vref 1k
 
 * SOLVER
 * At the default reltol a floating node inside a series stack of the comparator drifts beyond
-* the rails and takes the stress maximum. reltol=1e-4 agrees with a 0.1 ns reference run, and
-* the 5 ns maximum step costs less than a 0.5 ns one at the same figures (doc/notes/convergence.md).
-.option klu reltol=1e-4
+* the rails and takes the stress maximum. reltol=3e-4 agrees with a 0.1 ns reference run at tt
+* and ff_hot, as 1e-4 did at a fifth more cost, and the 5 ns maximum step costs less than a
+* 0.5 ns one at the same figures (doc/notes/convergence.md).
+.option klu reltol=3e-4
 
 .control
 set num_threads=1

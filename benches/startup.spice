@@ -23,9 +23,10 @@ rload vbb 0 {startmode > 0.5 ? 35k : 140meg}
 
 * SOLVER
 * At the default reltol a floating node inside a series stack of the comparator drifts beyond
-* the rails and takes the stress maximum. reltol=1e-4 agrees with a 0.1 ns reference run, and
-* the 5 ns maximum step costs less than a 0.5 ns one at the same figures (doc/notes/convergence.md).
-.option klu reltol=1e-4
+* the rails and takes the stress maximum. reltol=3e-4 agrees with a 0.1 ns reference run at tt
+* and ff_hot, as 1e-4 did at a quarter more cost, and the 5 ns maximum step costs less than a
+* 0.5 ns one at the same figures (doc/notes/convergence.md).
+.option klu reltol=3e-4
 
 .control
 set num_threads=1

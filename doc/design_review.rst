@@ -271,3 +271,40 @@ clock driver. Runs are named in each row and in the notes.
      - Every figure in both documents from the one CI run of the landing revision, currents as
        ranges over the corners with their view.
      - README and datasheet.
+
+Found by the project's own runs after the review
+------------------------------------------------
+
+These failures came from CI runs of the project itself, not from the review. Each row names
+its runs; the notes hold the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With all five cells extracted, a pump-down at ff_hot ended 1.5 pump steps past the
+       switching point: the whole sequence set READY with VBB at -0.756 V (level error 999 mV)
+       and the model bench's transistor pump-down ended below the window, so the agreement row
+       had no figure.
+     - serious
+     - The switching point moved from -0.700 to -0.686 V, so that the loop's mean sits on
+       -0.70 V: the divider redrawn as 7 units above VMID and 8 below, the comparator's VRN
+       replica redrawn to match, VREF unchanged (three attempts in
+       doc/notes/ff-hot-overshoot.md; doc/notes/div-units-7-8.md,
+       doc/notes/cmp-replica-7-8.md).
+     - function and model_pumpdown_agreement at every corner in the CI run named in the
+       datasheet.
+   * - With the switching point moved, the wake-up ends up to 41 mV below it and the well
+       drifts back in retention at about 1.8 mV/us, so the whole sequence's retention phase at
+       tt and the retention deck's window at every corner held no retention pump.
+     - minor
+     - The whole sequence's retention phase runs to 30 us, at settings compared with 0.1 ns
+       references at tt and ff_hot; the retention deck starts the well 31 mV above the new
+       switching point, so that its first pump falls mid-window
+       (doc/notes/function-retention-phase.md, doc/notes/convergence.md).
+     - function_retention_pumps and retention_pump_periods in the CI run named in the
+       datasheet.

@@ -105,7 +105,7 @@ def shorten_pumpdown(lines):
     """The pump-down deck saving VBB alone, and run to TRANSISTOR_STOP.
 
     The pumpdown bench saves every net of a thin device for its stress figure and runs 5.1 us.
-    The comparison needs VBB only, and every corner settles before 1.6 us.
+    The comparison needs VBB only, and every corner settles before 1.7 us (1.66 us at ss_cold).
     """
     saves = [index for index, line in enumerate(lines) if line.strip() == ".include build/saves/dut.spice"]
     runs = [index for index, line in enumerate(lines) if line.split()[:2] == ["tran", "0.5n"]]

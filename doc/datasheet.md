@@ -114,8 +114,8 @@ Rows of the drawn cells, each on a bench that holds its block alone (signoff/vbb
 | Row | Limit | Figure |
 |---|---|---|
 | Pump current into VBB at -0.70 V (uA) | at least 24 | 26.9 (ss_cold) to 63.4 |
-| Comparator offset at VMID, 10 samples at each corner (mV) | -9.2 to 9.2, the 20 mV mismatch budget at VBB | -6.59 (ff_hot, sample 9) to 0.80 |
-| Divider VMID at VBB = -0.70 V against its unit ratio (mV) | -2.3 to 2.3, the 5 mV budget at VBB | 0.11 at every corner; -0.64 to 1.77 over 10 samples |
+| Comparator offset at VMID, 10 samples at each corner (mV) | -9.2 to 9.2, the 20 mV mismatch budget at VBB | -6.52 (ff_hot, sample 1) to 6.50 |
+| Divider VMID at VBB = -8/7 VREF against its unit ratio (mV) | -2.3 to 2.3, the 5 mV budget at VBB | 0.11 at every corner; -1.72 to 0.94 over 10 samples |
 | Clock driver dead time at ss_cold into the drawn ECG and pump (ns) | at least 3.5, the ECG pull-down's fall | 6.34 |
 | Dead time less the ECG pull-down's fall (ns) | at least 0 | 0.55 (ff_hot) to 3.02 |
 
@@ -139,11 +139,11 @@ The cells are not yet assembled, so the sum holds no routing between them. The c
 
 ![vbb_pump](img/vbb_pump.png)
 
-The comparator: the input pair's two rows of common-centroid units at the top left, the latch and logic rows under them, the replica's four MIM units at the bottom left, and the replica's row of 15 resistor units on the right:
+The comparator: the input pair's two rows of common-centroid units at the top left, the latch and logic rows under them, the replica's four MIM units at the bottom left, and the replica's row of 17 resistor units on the right (7 and 8 string units between two dummies):
 
 ![vbb_cmp](img/vbb_cmp.png)
 
-The divider: one row of 15 interleaved units between dummies, and the MIM column beside it:
+The divider: one row of 15 interleaved string units (7 above VMID, 8 below) between two dummies, and the MIM column beside it:
 
 ![vbb_div](img/vbb_div.png)
 
@@ -197,7 +197,7 @@ The input-referred noise below is an estimate from a .noise analysis at the star
 | noise at VMID (uV rms) | 152 | 151 | 174 |
 | noise referred to VBB (uV rms) | 330 | 326 | 376 |
 
-This is about a twentieth of the comparator's offset at VBB (6.9 mV sigma), and six sigma of it takes under 5 % of the 50 mV that the level rows allow on either side of -0.70 V.
+The VBB row takes 13/6 from VMID, the divider of that revision; the divider of 7 and 8 units gives 15/7, 1 % less. This is about a twentieth of the comparator's offset at VBB (7.1 mV sigma: 3.33 mV at VMID over the 10 samples of core_cmp_offset at tt in the CI run, times 15/7), and six sigma of it takes under 5 % of the 50 mV that the level rows allow on either side of -0.70 V.
 
 ## Known limits
 

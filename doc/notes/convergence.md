@@ -7,7 +7,7 @@ The comparisons ran on four states of the design, all with the routed controller
 - A: pump and ECG extracted, the other analog blocks from their schematics.
 - B: A with the divider and the first compact clock driver drawn and extracted.
 - C: all five analog cells drawn and extracted (the comparator and clock driver of this revision's first merge, before their wiring was cut down).
-- D: all five analog cells as drawn now, with the divider and the comparator's replica of 7 and 8 units; only the function deck was compared on it.
+- D: all five analog cells as drawn now, with the divider and the comparator's replica of 7 and 8 units. The function, fast, pump-down and start-up decks were compared on it at tt and ff_hot (sections Whole sequence at 34 us and State D).
 
 The comparator and clock driver were redrawn after these runs to cut their wiring, and no deck was compared again on the redrawn cells. Their settings are those found here.
 
@@ -15,8 +15,8 @@ The comparator and clock driver were redrawn after these runs to cut their wirin
 
 | Deck | Solver | Step | Why |
 |---|---|---|---|
-| pumpdown | KLU, reltol=1e-4 | 0.5 ns, at most 5 ns | stress figure |
-| startup | KLU, reltol=1e-4 | 0.5 ns, at most 5 ns | stress figure |
+| pumpdown | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | stress figure; 1e-4 before state D |
+| startup | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | stress figure; 1e-4 before state D |
 | retention | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | switching point and idle current |
 | fast | KLU, default reltol | 0.5 ns | agrees as it was |
 | function | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | 34 us since its retention phase grew; the cheapest setting that agrees at ff_hot |
@@ -79,6 +79,33 @@ State D: all five cells extracted with the divider and the comparator's replica 
 | | seconds of one single-threaded run | 2368 to 2484 | 706 to 711 | 395 to 397 | about 550 |
 
 The deck's setting, reltol=3e-4 with a 5 ns maximum step, agrees with the reference within 3.7 mV at both corners (droop_mv at tt) and counts the same retention pump. The default reltol with a 5 ns step misses at ff_hot by 12.7 mV on vbb_fast, and the old setting counts a second retention pump at ff_hot. The fast-mode mean over its 2 us window moves by up to 13 mV with the setting, because the decisions after the load step fall at other phases; the row takes the worst of the retention and fast errors against a 50 mV limit. The seconds were read with `time` while up to six other runs shared the machine; the deck's own three runs took 1659 CPU seconds together.
+
+## State D
+
+The CI run of revision 66f97de (state D) took 212 CPU-minutes, over the 200 that CI may use, with the decks as they stood. Its run folders were rerun with `tools/reference.sh` (0.1 ns step, the deck's reltol kept) and, for pump-down and start-up, once more with reltol=3e-4 in place of 1e-4 (a copy of run.sp with that line changed, ngspice alone, the bench's post command on the result). Start-up at tt is startmode 1 and at ff_hot startmode 0, the corners of the largest stress figure in that run. The fast deck was not changed; its reference checks it at the ff_hot corner where efficiency has least room.
+
+| Deck | Corner | Figure | Reference | 1e-4 or as run (CI) | 3e-4 |
+|---|---|---|---|---|---|
+| pumpdown | tt | t_pumpdown_us | 0.77976 | 0.77884 (0.12 %) | 0.77838 (0.18 %) |
+| | | vmax_thin_v | 1.6197 (x20) | 1.6198 (x20) | 1.6201 (x20) |
+| pumpdown | ff_hot | t_pumpdown_us | 0.66097 | 0.65832 (0.40 %) | 0.65717 (0.57 %) |
+| | | vmax_thin_v | 1.5875 (x20) | 1.5880 (x20) | 1.5885 (x20) |
+| startup | tt | t_ready_us | 3.02182 | 3.02181 | 3.02184 |
+| | | vbb_ready_v | -0.6831 | -0.6845 | -0.6852 |
+| | | vmax_thin_v | 1.4582 (x20) | 1.4582 (x20) | 1.4587 (x20) |
+| startup | ff_hot | t_ready_us | 2.77108 | 2.77108 | 2.77107 |
+| | | vbb_ready_v | -0.7101 | -0.7113 | -0.7122 |
+| | | vmax_thin_v | 1.5891 (x4) | 1.5888 (x4) | 1.5900 (x4) |
+| fast | tt | vbb_mean_v | -0.6920 | -0.6929 | |
+| | | vbb_ripple_mv | 37.8 | 42.7 | |
+| | | efficiency_pct | 38.39 | 38.54 (0.4 %) | |
+| fast | ff_hot | vbb_mean_v | -0.6976 | -0.7033 | |
+| | | vbb_ripple_mv | 49.8 | 56.5 | |
+| | | efficiency_pct | 35.10 | 35.30 (0.6 %) | |
+
+reltol=3e-4 agrees with each reference within 2.1 mV and 0.6 %, and names the same device for each stress maximum. One run cost, at 3e-4 against the CI run's 1e-4, with up to eleven other simulations on the machine: start-up 127 against 181 s (ff_hot) and 164 against 199 s (tt), pump-down 105 against 129 s and 110 against 142 s. The references took 477 to 620 s. The model bench's transistor pump-down is the pump-down deck cut to 2.5 us, and follows its setting.
+
+The fast deck agrees at both corners, but its efficiency at ff_hot lies 0.10 points above the 35 % limit in the reference and 0.30 points in the deck. Runs of the same ff_hot deck with a 5 ns maximum step read 35.50 % (default reltol) and 34.89 % (reltol=3e-4), so the setting of that row was left as it was and its figure has no room for a change of step.
 
 ## Cost
 
