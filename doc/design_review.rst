@@ -230,19 +230,24 @@ clock driver. Runs are named in each row and in the notes.
        comparator's xmg5 (its stack node ng1 1.84 V above VSS), where a 0.1 ns step reads
        1.45 V on the pump's discharge PMOS.
      - serious
-     - Every top-level deck compared with a 0.1 ns reference run of itself at tt. Pump-down
-       and start-up run at reltol=1e-4 with a 5 ns maximum step, retention at reltol=3e-4 and
-       5 ns, the other decks as before. The stress posts print the device, terminal pair and
-       time of each maximum, and ``make check`` prints them after the sign-off.
-     - doc/notes/convergence.md: start-up 1.4628 V against 1.4628 V in the reference (xdrv.x23
-       in both), pump-down 1.6212 against 1.6213 V (x20 in both), all five cells extracted.
+     - Every top-level deck compared with a 0.1 ns reference run of itself at tt. Pump-down,
+       start-up, retention and the whole sequence run at reltol=3e-4 with a 5 ns maximum step
+       (pump-down and start-up at 1e-4 until CI ran over its budget, then compared again at tt
+       and ff_hot), the fast and unregulated decks as before. The stress posts print the device, terminal pair and time
+       of each maximum, and ``make check`` prints them after the sign-off.
+     - doc/notes/convergence.md, State D: start-up at tt 1.4587 V against 1.4582 V in the
+       reference, pump-down at tt 1.6201 against 1.6197 V (x20 in each), all five cells
+       extracted.
    * - CI took 226 CPU-minutes, and three more extracted cells were coming.
      - serious
      - KLU in every top-level deck; the retention deck 17 us with its 16 us window from 1 us,
-       the well started 25 mV above the level so that its first retention pump falls mid-window;
-       the fast deck 5 us; start-up 7 us; the 5 ns maximum step where a deck needs reltol=1e-4;
-       the controller routed without a clock tree; the model's transistor pump-down 2.5 us.
-     - The closing figures of the CI run (README, section Results).
+       the well started 31 mV above the switching point so that its first retention pump
+       falls near mid-window; the fast deck 5 us; start-up 7 us; a 5 ns maximum step with
+       reltol=3e-4 where the default reltol does not converge; the controller routed without
+       a clock tree; the model's transistor pump-down 2.5 us.
+     - The CI run of revision c4e4654: 176.0 CPU-minutes, 28.6 minutes on 8 cores (README,
+       section Results). Two runs before it: 197.2 CPU-minutes with a failed row, and 212.0
+       CPU-minutes with pump-down and start-up at reltol=1e-4.
    * - Fast-mode load of 30 uA rated from the model alone; no retention-mode load rating; READY
        high while an overload lifts VBB out of its window.
      - serious

@@ -41,21 +41,24 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 
 The datasheet, doc/datasheet.md, holds the full results table with every row at every corner and its view, the ratings and the runs behind them, the areas and the curves. The figures here and there come from one CI run (`.ci/run` on a clean clone with ../shared beside it) of this revision's circuits, benches and configurations, at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, high R and C) and ff_hot (1.3 V, 70 C, low R and C). All five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller as its routed netlist of kit cells. signoff labels the transistor rows "met on the schematic" because the kit cells of the controller and of the benches' drivers have no layout of their own here.
 
-`signoff run signoff/vbb_core.toml` ended in SIGNOFF PASS (DRC, LVS and extraction of the five cells, their five rows and the missing deep n-well fault). `signoff run signoff/vbbgen.toml` met 24 of its 26 rows and caught its three faults. The two misses are one failure at ff_hot, where a pump-down can overshoot the window by 1.5 pump steps (doc/notes/ff-hot-overshoot.md). Both stand in signoff/pending, so the sign-off is not complete.
+`signoff run signoff/vbb_core.toml` ended in SIGNOFF PASS (DRC, LVS and extraction of the five cells, their six rows and the missing deep n-well fault). `signoff run signoff/vbbgen.toml` ended in SIGNOFF PASS: 26 of its 26 rows met at every corner, and its three faults caught. signoff/pending is empty.
 
 | Row | Limit | Worst (corner) |
 |---|---|---|
-| Pump-down to -0.70 V within 50 mV (us) | at most 4 | 3.55 (ff_hot) |
-| Mean level, fast mode, 20 uA, with mismatch (V) | -0.75 to -0.65 | -0.723 (ff_hot) |
-| Efficiency, 35 kOhm (%) | at least 35 | 36.0 (ff_hot) |
-| Mean level, retention, 5 nA, with mismatch (V) | -0.75 to -0.65 | -0.722 (tt, sample 2) |
+| Pump-down to -0.70 V within 50 mV (us) | at most 4 | 1.66 (ss_cold) |
+| Mean level, fast mode, 20 uA, with mismatch (V) | -0.75 to -0.65 | -0.681 (tt, sample 9) |
+| Ripple, fast mode, 20 uA (mV) | at most 80 | 57 (ff_hot) |
+| Efficiency, 35 kOhm (%) | at least 35 | 35.3 (ff_hot) |
+| Mean level, retention, 5 nA, with mismatch (V) | -0.75 to -0.65 | -0.715 (tt, sample 8) |
 | Retention supply current (uA) | at most 3 | 1.77 (tt) |
-| Start-up from a 2 us ramp (us) | at most 6 | 4.98 (ss_cold, fast mode) |
+| Start-up from a 2 us ramp (us) | at most 6 | 4.73 (ss_cold, fast mode) |
 | Largest voltage on a 1.8 V device (V) | at most 1.95 | 1.62 (pump-down, ss_cold) |
-| Whole sequence, worst level error (mV) | at most 50 | 999 (ff_hot, missed); 15.7 (tt) |
-| Pump-down, model against transistors (%) | at most 15 | no figure at ff_hot (missed); 2.7 (tt) |
+| Whole sequence, worst level error (mV) | at most 50 | 14.6 (ss_cold) |
+| Pump-down, model against transistors (%) | at most 15 | 2.8 (tt) |
 
-The CI run (of revision 27aa70d, which differs from this one in documents only) took 29.2 minutes of wall time on 8 cores and 191.8 CPU-minutes (`time .ci/run`: 190.3 min user, 1.5 min system), and ended with exit 0, SIGNOFF PASS for vbb_core and SIGNOFF OPEN for vbbgen. Its top-level decks took, in CPU-seconds summed over their runs (each ngspice run single-threaded, read from the run folders' times): retention 3432 (13 runs), startup 2347 (12), function 1726 (3), fast 1308 (13), pumpdown 433 (3), unregulated 103 (1). The model bench took 364 s of wall time over its three corners, each running up to three decks at once, the three faults 287 s and the spec rows of vbb_core 47 s. An earlier CI run of the same circuits read the same figures in 29.8 minutes and 187.6 CPU-minutes. The previous landed CI took 226 CPU-minutes with two cells drawn. doc/notes/convergence.md compares every top-level deck with its 0.1 ns reference and gives the CPU cost of each setting.
+The efficiency at ff_hot has 0.3 points to spare in this run and 0.1 points in its 0.1 ns reference run (doc/notes/convergence.md, State D); it is the row with least room.
+
+The CI run (of revision c4e4654, which differs from this one in documents only) took 28.6 minutes of wall time on 8 cores and 176.0 CPU-minutes (`time .ci/run`: 174.7 min user, 1.4 min system), and ended with exit 0 and SIGNOFF PASS for both configurations. Its top-level decks took, in CPU-seconds summed over their runs (each ngspice run single-threaded, read from the run folders' times): retention 3366 (13 runs), function 1863 (3), startup 1502 (12), fast 1435 (13), pumpdown 296 (3), unregulated 107 (1). The model bench's ngspice decks took 1028 CPU-seconds over the three corners (137 to 140 s of wall time a corner, up to three decks at once), the three faults 217 s of wall time and the spec rows of vbb_core 56 s. Two earlier CI runs of this work did not hold: the run of revision 77afb4c (197.2 CPU-minutes) failed retention_pump_periods at every corner, because the retention deck still started the well 11 mV above the moved switching point (doc/notes/function-retention-phase.md), and the run of revision 66f97de met every row but took 212.0 CPU-minutes, over the 200 that CI may use; the pump-down and start-up decks then moved from reltol=1e-4 to 3e-4 after a comparison with their 0.1 ns references (startup 2615 to 1502 CPU-seconds, pumpdown 445 to 296). The CI run behind revision 54e2985 took 191.8 CPU-minutes and left two rows at ff_hot open (doc/notes/ff-hot-overshoot.md), and the one before the comparator, divider and clock driver were drawn 226 CPU-minutes. doc/notes/convergence.md compares every top-level deck with its 0.1 ns reference and gives the CPU cost of each setting.
 
 ## Real-number model
 
@@ -94,7 +97,7 @@ In the CI run of this revision the bench printed failures = 0 and unknown_output
 
 The RTL and the gates get the same stimulus, but their counts differ. The gates' cells have a unit delay, so a reset or MODE change close to a CLK edge can fall on either side of it. We have not traced each difference.
 
-The planted fault prescaler_15 (tests/faults/prescaler_15.patch) makes the retention prescaler a counter that clears itself at 14. In the CI run of this revision signoff applied it to a copy, built it with `make rtl` and ran the bench, which counted 3144 failures (the row logic_bench).
+The planted fault prescaler_15 (tests/faults/prescaler_15.patch) makes the retention prescaler a counter that clears itself at 14. In the CI run of this revision signoff applied it to a copy, built it with `make rtl` and ran the bench, which counted 3185 failures (the row logic_bench).
 
 ## Drawn core
 

@@ -1,6 +1,6 @@
 # vbbgen datasheet
 
-vbbgen holds the isolated p-well of a gain-cell eDRAM's write transistors at -0.70 V, so that their threshold rises and a stored level lasts longer between refreshes. It runs from a 1.1 to 1.3 V supply over 0 to 70 C in SKY130, with a 20 MHz clock and a 0.60 V reference. In fast mode it pumps the well down after wake-up and carries a 20 uA load. In retention mode it decides one clock period in 16 and holds the level on 1.77 uA of supply current at tt (transistors, core extracted); the model reads 1.53 to 2.31 uA over the three corners.
+vbbgen holds the isolated p-well of a gain-cell eDRAM's write transistors at -0.70 V, so that their threshold rises and a stored level lasts longer between refreshes. It runs from a 1.1 to 1.3 V supply over 0 to 70 C in SKY130, with a 20 MHz clock and a 0.60 V reference. In fast mode it pumps the well down after wake-up and carries a 20 uA load. In retention mode it decides one clock period in 16 and holds the level on 1.77 uA of supply current at tt (transistors, core extracted); the model reads 1.49 (ss_cold) to 2.26 uA (ff_hot) over the three corners (CI run of revision c4e4654).
 
 The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing from -VDD to +VDD and its discharge PMOS gates from -VDD to 0, driven by an enhanced pumping clock generator (ECG), after "A Negative Charge Pump Using Enhanced Pumping Clock for Low-Voltage DRAM", section 3. A StrongARM comparator with a PMOS input pair at 0 V common mode watches the midpoint of a resistive divider from VREF to VBB, and the controller skips every pump period in which the well is deep enough. The level is set by the divider ratio and VREF, and it is not trimmed.
 
@@ -48,20 +48,20 @@ The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing 
 | Well capacitance (array and routing) | | 50 | | pF | every top-level bench |
 | VDD ramp at start-up | | 2 | | us | start-up rows |
 
-Every result below holds at three corners: tt (1.2 V, 27 C, typical resistors and capacitors), ss_cold (slow devices, 1.1 V, 0 C, high R and C) and ff_hot (fast devices, 1.3 V, 70 C, low R and C), except the two rows at ff_hot that Results names.
+Every result below holds at three corners: tt (1.2 V, 27 C, typical resistors and capacitors), ss_cold (slow devices, 1.1 V, 0 C, high R and C) and ff_hot (fast devices, 1.3 V, 70 C, low R and C).
 
 ### Load ratings
 
-The pump is weakest at ss_cold, so the load ratings are set there. Each run is `signoff sim -j 1 signoff/vbbgen.toml BENCH --corner ss_cold --samples 0 --at iload=I` on revision 5899fb8, whose circuits, layout scripts and fast and retention decks this revision keeps, all five analog cells extracted and the controller routed. The decks run at the settings that doc/notes/convergence.md found to agree with their references.
+The pump is weakest at ss_cold, so the load ratings are set there. Each run is `signoff sim -j 1 signoff/vbbgen.toml BENCH --corner ss_cold --samples 0 --at iload=I` on revision c4e4654, the revision of the CI run below, all five analog cells extracted and the controller routed. The decks run at the settings that doc/notes/convergence.md found to agree with their references.
 
 | Mode | Load | Mean VBB (V) | Pumped share | Supply current (uA) |
 |---|---|---|---|---|
 | fast | 20 uA (CI row) | see Results | see Results | |
 | fast | 24 uA | -0.6862 | 47 of 63 periods | |
-| retention | 1 uA | -0.6892 | 8 of 20 decisions | 2.79 |
-| retention | 2 uA | -0.6866 | 17 of 20 decisions | 4.21 |
+| retention | 1 uA | -0.6908 | 9 of 20 decisions | 2.92 |
+| retention | 2 uA | -0.6894 | 18 of 20 decisions | 4.35 |
 
-We rate 20 uA in fast mode and 1 uA in retention, each with at least a fifth of the pump's capacity to spare at ss_cold. At 24 uA in fast mode the pump runs three periods in four, and in an earlier revision (comparator from its schematic) 27 uA ran every period and held only -0.690 V, unregulated. At 2 uA in retention nearly every decision pumps, and the supply current exceeds the 3 uA of the retention row. A larger load lifts VBB out of its window. The model's load curve below extends to 30 uA but is no rating.
+We rate 20 uA in fast mode and 1 uA in retention, each with at least a fifth of the pump's capacity to spare at ss_cold. At 24 uA in fast mode the pump runs three periods in four, and in an earlier revision (comparator from its schematic) 27 uA ran every period and held only -0.690 V, unregulated. At 2 uA in retention nearly every decision pumps, and the supply current exceeds 3 uA, the limit that the retention row sets at 5 nA; at 1 uA it reads 2.92 uA. A larger load lifts VBB out of its window. The model's load curve below extends to 30 uA but is no rating.
 
 ### READY
 
@@ -69,43 +69,43 @@ READY rises once after each reset, at the first decision that finds VBB at the l
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone with ../shared beside it, which calls `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of revision 27aa70d, which has this revision's circuits, layout scripts, benches and model. In the transistor rows all five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller from its routed netlist; signoff labels these rows "met on the schematic" because the kit cells have no layout here. The model rows come from the real-number model fitted at the same corner (doc/notes/model.md). The mismatch rows use 10 fixed-seed samples at tt. The decks' solver settings agree with 0.1 ns reference runs (doc/notes/convergence.md).
+Every figure below comes from one CI run (`.ci/run` on a clean clone with ../shared beside it, which calls `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of revision c4e4654, which differs from this one in documents only. In the transistor rows all five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller from its routed netlist; signoff labels these rows "met on the schematic" because the kit cells have no layout here. The model rows come from the real-number model fitted at the same corner (doc/notes/model.md). The mismatch rows use 10 fixed-seed samples at tt. The decks' solver settings agree with 0.1 ns reference runs (doc/notes/convergence.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Pump-down to -0.70 V within 50 mV, fast mode, 50 pF (us) | at most 4 | 0.78 | 1.66 | 3.55 | transistors, core extracted |
+| Pump-down to -0.70 V within 50 mV, fast mode, 50 pF (us) | at most 4 | 0.78 | 1.66 | 0.66 | transistors, core extracted |
 | Largest voltage on a 1.8 V device, pump-down (V) | at most 1.95 | 1.62 | 1.62 | 1.59 | transistors, core extracted |
-| Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.709 | -0.701 | -0.723 | transistors, core extracted |
-| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.716 to -0.694 | | | transistors, core extracted |
-| Ripple, fast mode, 20 uA (mV peak to peak) | at most 80 | 38 | 21 | 26 | transistors, core extracted |
-| Efficiency, 35 kOhm (%) | at least 35 | 39.2 | 38.0 | 36.0 | transistors, core extracted |
-| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.715 | -0.707 | -0.721 | transistors, core extracted |
-| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.722 to -0.705 | | | transistors, core extracted |
+| Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.693 | -0.686 | -0.703 | transistors, core extracted |
+| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.698 to -0.681 | | | transistors, core extracted |
+| Ripple, fast mode, 20 uA (mV peak to peak) | at most 80 | 43 | 21 | 57 | transistors, core extracted |
+| Efficiency, 35 kOhm (%) | at least 35 | 38.5 | 37.6 | 35.3 | transistors, core extracted |
+| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.703 | -0.694 | -0.704 | transistors, core extracted |
+| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.715 to -0.691 | | | transistors, core extracted |
 | Retention supply current, 16 us (uA) | at most 3 | 1.77 | | | transistors, core extracted |
-| Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 3.07 / 2.92 | 4.98 / 3.93 | 2.92 / 2.77 | transistors, core extracted |
-| Largest voltage on a 1.8 V device, start-up, fast / retention (V) | at most 1.95 | 1.46 / 1.46 | 1.31 / 1.30 | 1.59 / 1.59 | transistors, core extracted |
-| Whole sequence, worst level error (mV) | at most 50 | 15.7 | 9.5 | 999, missed | transistors, core extracted |
-| Unregulated \|VBB\|/VDD at 1.1 V, 1 uA (%), stretch | at least 90 | | 95.3 | | transistors, core extracted |
-| Pump-down, model against transistors (%) | at most 15 | 2.7 | 2.1 | no figure, missed | model |
-| Retention supply current, 10 ms (uA) | at most 3 | 1.79 | | | model |
-| Mean level, retention, 10 ms (V) | -0.75 to -0.65 | -0.714 | -0.708 | -0.718 | model |
+| Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 3.02 / 2.87 | 4.73 / 3.83 | 2.87 / 2.77 | transistors, core extracted |
+| Largest voltage on a 1.8 V device, start-up, fast / retention (V) | at most 1.95 | 1.46 / 1.46 | 1.32 / 1.30 | 1.59 / 1.59 | transistors, core extracted |
+| Whole sequence, worst level error (mV) | at most 50 | 8.2 | 14.6 | 4.9 | transistors, core extracted |
+| Unregulated \|VBB\|/VDD at 1.1 V, 1 uA (%), stretch | at least 90 | | 95.4 | | transistors, core extracted |
+| Pump-down, model against transistors (%) | at most 15 | 2.8 | 2.1 | 2.8 | model |
+| Retention supply current, 10 ms (uA) | at most 3 | 1.76 | | | model |
+| Mean level, retention, 10 ms (V) | -0.75 to -0.65 | -0.701 | -0.694 | -0.705 | model |
 | Failed checks of the logic bench | 0 | 0 | | | RTL and gates around the model |
 | Unknown outputs after reset | 0 | 0 | | | RTL and gates |
 | Violations after routing | 0 | 0 | | | routed controller |
 | Setup slack, slow / fast Liberty (ns) | at least 0 | 6.36 / 9.66 | | | routed controller |
 | Hold slack, slow / fast Liberty (ns) | at least 0 | 1.72 / 0.16 | | | routed controller |
 
-The two misses at ff_hot have one cause. At 1.3 V a pumped period moves VBB by 34 to 40 mV near the level, and a decision taken just above the switching point lets 1.5 steps through, so the whole sequence set READY with VBB at -0.756 V, and the model bench's 2.5 us transistor pump-down ended below the window. The pump-down row is met at 3.55 us only because VBB climbs back into the window (doc/notes/ff-hot-overshoot.md). Both rows stand in signoff/pending.
+The switching point lies at -0.686 V (VBB = -8/7 VREF), above the target, because a pump-down at 1.3 V ends 0.5 to 1.5 pump steps past it: the regulated means centre on -0.70 V over the corners, and the pump-down runs reach their lowest VBB at -0.709 V (ss_cold), -0.726 V (ff_hot) and -0.730 V (tt), inside the window (doc/notes/ff-hot-overshoot.md). The efficiency at ff_hot has the least room of any row: 0.3 points here, and 0.1 points in the 0.1 ns reference run of the same deck (doc/notes/convergence.md, State D).
 
-The stress maxima sit on the pump's discharge PMOS (x20, ND to E) or its x4 (F to NC) in most runs. At ss_cold in fast mode and at tt with the release at 1 us the largest is 1.31 to 1.37 V on the comparator latch's decb node against VSS, which rises about 0.2 V over VDD there, and in one ss_cold run 1.29 V on the clock driver's IA. `make check` prints the device, terminal pair and time of each.
+The stress maxima of the rows sit on the pump's discharge PMOS x20 (ND to E) or its x4 (F to NC), except in the ss_cold start-up in fast mode, where the largest is 1.32 V on the comparator latch's decb node against VSS, about 0.2 V over the 1.1 V supply. In the start-up runs with the release at 1 us, which no stress row reads, the largest lies on the controller's prescaler decode in three of the six (1.29 V at ss_cold, 1.37 V at tt and 1.53 V at ff_hot, each in retention): when the ripple prescaler passes through a transient count of 0, frame_start carries a runt of about 0.3 ns, 2 to 11 ns after the rising CLK edge, decide follows it at tt and ff_hot, and decide overshoots the supply by up to 0.23 V for one step. CMPCK and PCK stay low through it in those runs, because the comparator's clock gate and the pump latch open only with CLK low. The runt was not compared with a reference run. `make check` prints the device, terminal pair and time of each maximum.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Start-up, RSTN released at 1 us of the ramp, fast / retention (us) | at most 6 | 2.77 / 2.62 | 4.88 / 3.83 | 2.37 / 2.27 |
-| VBB at every rising edge of READY, release at 2 us, fast / retention (V) | -0.75 to -0.65 | -0.702 / -0.712 | -0.694 / -0.703 | -0.725 / -0.711 |
-| Same, release at 1 us (V) | -0.75 to -0.65 | -0.709 / -0.724 | -0.693 / -0.701 | -0.716 / -0.738 |
+| Start-up, RSTN released at 1 us of the ramp, fast / retention (us) | at most 6 | 2.72 / 2.57 | 4.63 / 3.78 | 2.32 / 2.22 |
+| VBB at every rising edge of READY, release at 2 us, fast / retention (V) | -0.75 to -0.65 | -0.685 / -0.685 | -0.674 / -0.676 | -0.703 / -0.712 |
+| Same, release at 1 us (V) | -0.75 to -0.65 | -0.692 / -0.697 | -0.674 / -0.687 | -0.693 / -0.705 |
 | Pump periods in the retention window | at least 1 | 1 | 2 | 1 |
 | Pump periods in the retention phase of the whole sequence | at least 1 | 1 | 1 | 1 |
 
@@ -119,7 +119,7 @@ Rows of the drawn cells, each on a bench that holds its block alone (signoff/vbb
 | Clock driver dead time at ss_cold into the drawn ECG and pump (ns) | at least 3.5, the ECG pull-down's fall | 6.34 |
 | Dead time less the ECG pull-down's fall (ns) | at least 0 | 0.55 (ff_hot) to 3.02 |
 
-Four planted faults were caught in the same run: the pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate), thin-oxide transfer NMOS in schematic and layout (the pump-down stress row reads 1.87 to 2.29 V), the divider's 6 and 7 units exchanged in schematic and layout (the model's retention level reads -0.538 to -0.524 V), and a prescaler that divides by 15 (the logic bench counts 3144 failures).
+Four planted faults were caught in the same run: the pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate), thin-oxide transfer NMOS in schematic and layout (the pump-down stress row reads 1.86 to 2.28 V), the divider's 7 and 8 units exchanged in schematic and layout (the model's retention level reads -0.547 to -0.535 V), and a prescaler that divides by 15 (the logic bench counts 3185 failures).
 
 ## Area
 
@@ -155,7 +155,7 @@ The clock driver: three slabs of shared-diffusion rows, outputs at the bottom ed
 
 `make datasheet-plots` draws these from the spec folder of a sign-off run (build/signoff/vbbgen/spec: the pump-down, start-up and retention waveforms, the model bench's output and values.csv) and from the output of `make sweeps`, with tools/datasheet_plots.py. The first four come from the CI run of this revision, all five analog cells extracted. The unregulated sweep comes from an earlier revision, as its caption says.
 
-Pump-down from 0 V in fast mode, transistors (core extracted) and the model fitted at the same corner. The grey band is the -0.75 to -0.65 V window. At ff_hot the transistors overshoot below it and climb back at 3.65 us:
+Pump-down from 0 V in fast mode, transistors (core extracted) and the model fitted at the same corner. The grey band is the -0.75 to -0.65 V window. Every corner's pump-down stays inside it, with its lowest VBB between -0.709 V (ss_cold) and -0.730 V (tt):
 
 ![pump-down](img/pumpdown.png)
 
@@ -201,8 +201,10 @@ The VBB row takes 13/6 from VMID, the divider of that revision; the divider of 7
 
 ## Known limits
 
-- The level error is untrimmed. Over 10 fixed-seed mismatch samples at tt the mean level spans -0.716 to -0.694 V in fast mode and -0.722 to -0.705 V in retention.
-- At ff_hot a pump-down can end 1.5 pump steps past the switching point, below the window (doc/notes/ff-hot-overshoot.md).
+- The level error is untrimmed. Over 10 fixed-seed mismatch samples at tt the mean level spans -0.698 to -0.681 V in fast mode and -0.715 to -0.691 V in retention.
+- A pump-down ends 0.5 to 1.5 pump steps past the switching point at -0.686 V; its lowest VBB in the pump-down runs is -0.730 V at tt and -0.726 V at ff_hot. The comparator's offset moves the switching point by up to 14 mV at VBB (the worst sample of its offset row, -6.52 mV at VMID, times 15/7), and no bench runs a pump-down with mismatch. Adding the two puts the lowest VBB of such a sample near -0.744 V, 6 mV inside the window; that is an estimate, not a run (doc/notes/ff-hot-overshoot.md).
+- READY rises as the first pump-down crosses the switching point, so VBB at its rising edge lies above -0.70 V at tt and ss_cold: -0.674 to -0.712 V over the twelve start-up runs. At ss_cold in fast mode it rose with VBB at -0.674 V, 12 mV above the switching point: at the deciding CMPCK edge VMID read +1.8 mV, where the divider's ratio gives +5.8 mV at that VBB, while the well was still falling by about 5 mV a period. Where the missing 4 mV comes from (the divider's capacitive coupling during the fall, or the comparator's kick-back on VMID) was not traced; the row holds 24 mV of room.
+- The efficiency at ff_hot lies 0.3 points above its 35 % limit in the CI run and 0.1 points in the 0.1 ns reference run of the same deck (doc/notes/convergence.md, State D).
 - The drawn comparator and clock driver cost about 3 points of fast-mode efficiency each against their schematics, from the wiring of nets that switch every period (doc/notes/cmp-layout.md, doc/notes/clkdrv-layout.md).
 - Magic counts the metal over metal inside a MIM as wiring, so the extracted pump carries about 3 % more capacitance on its plates than it has, and reads that much more current.
 - The kit gives no Liberty view below 1.28 V, so the controller's timing is signed off at 1.28 V (slow) and 1.95 V (fast). At 1.1 V it is covered by the transistor-level benches at ss_cold, not by static timing.

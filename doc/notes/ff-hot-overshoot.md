@@ -1,6 +1,6 @@
 # Pump-down overshoot at ff_hot
 
-With all five analog cells extracted, the CI run of revision 27aa70d read two rows wrong at ff_hot. The whole sequence set READY with VBB at -0.756 V, so its level error reads 999 mV, and the transistor pump-down of the model bench still sat at -0.753 V when its 2.5 us run ended, so the agreement row has no figure. The pump-down row itself was met at 3.55 us, but only because VBB climbed back into the window at 3.65 us.
+With all five analog cells extracted, the CI run of revision 54e2985 (a run of commit 27aa70d, which differs from 54e2985 in documents only and is not in this history) read two rows wrong at ff_hot. The whole sequence set READY with VBB at -0.756 V, so its level error reads 999 mV, and the transistor pump-down of the model bench still sat at -0.753 V when its 2.5 us run ended, so the agreement row has no figure. The pump-down row itself was met at 3.55 us, but only because VBB climbed back into the window at 3.65 us.
 
 ## Cause
 
@@ -35,7 +35,7 @@ The regulated means of the same CI run show the same offset, below the switching
 
 ## Attempts
 
-1. The landed divider, 6 + 7 units, switching point -0.703 V at ff_hot: the CI run of 27aa70d above, level error 999 mV at ff_hot.
+1. The landed divider, 6 + 7 units, switching point -0.703 V at ff_hot: the CI run of 54e2985 above, level error 999 mV at ff_hot.
 2. The switching point moved to -0.686 V by a lower reference, VREF = 0.58775 V = 0.6 V x (7/6) / (8/7), with the landed core extracted (`signoff sim -j 1 signoff/vbbgen.toml function --corner ff_hot --samples 0 --at vref=0.58775`, and the same for ss_cold and for the pump-down deck). This stands in for a divider ratio of 8/7 before any layout was drawn:
 
 | Run | Landed, VREF 0.6 V | Switching point moved, VREF 0.58775 V |
@@ -62,4 +62,6 @@ Both rows of signoff/pending are met at every corner run. The retention phase of
 
 ## What is left
 
-The overshoot itself is unchanged: at 1.3 V a pump-down still ends 0.5 to 1.5 steps below the switching point. With the switching point at -0.686 V the worst case is about -0.74 V at ff_hot, and comparator mismatch adds up to 14 mV at VBB either way (the worst sample of the comparator's offset row), which no row runs with a pump-down.
+The CI run of revision c4e4654 (`.ci/run` on a clean clone, all five cells extracted, the controller routed) met both rows at every corner: level error 8.2 / 14.6 / 4.9 mV at tt / ss_cold / ff_hot, pump-down agreement 2.78 / 2.13 / 2.76 %, pump-down 0.78 / 1.66 / 0.66 us.
+
+The overshoot itself is unchanged: a pump-down still ends 0.5 to 1.5 steps below the switching point. In that run the pump-down decks reach their lowest VBB at -0.730 V (tt), -0.726 V (ff_hot) and -0.709 V (ss_cold). Comparator mismatch moves the switching point by up to 14 mV at VBB either way (the worst sample of the comparator's offset row, -6.52 mV at VMID, times 15/7), and no row runs a pump-down with mismatch; adding it to the tt figure gives about -0.744 V, an estimate that no run holds.

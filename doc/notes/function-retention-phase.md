@@ -28,7 +28,7 @@ The same command on the lengthened deck, before the CI run:
 | ss_cold | -0.7082 | -0.6953 | 1 | -0.6854 | 14.6 |
 | ff_hot | -0.7253 | -0.7047 | 1 | -0.6951 | 4.9 |
 
-Each corner holds one retention pump, the least that the row asks for; when in the phase it falls was not read. The three runs took 1659 CPU seconds together, against 1726 for the 26 us deck at its old settings in the CI run of revision 27aa70d.
+Each corner holds one retention pump, the least that the row asks for; when in the phase it falls was not read. The three runs took 1659 CPU seconds together, against 1726 for the 26 us deck at its old settings in the CI run of revision 54e2985.
 
 ## Retention deck
 
@@ -44,3 +44,7 @@ The start moves with the switching point. Copies of that run's run.sp with only 
 | -0.655 | 9.0 | 5.0 and 13.8 | 10.6 | 1 / 2 / 1 | -0.7034 | 1.773 |
 
 The deck now starts at -0.655 V, 31 mV above the switching point, where the first pump at tt falls nearest the middle of the window. The retention current with one pump in the window, 1.77 uA at tt, agrees with the model's 10 ms figure (1.756 uA at tt in the same CI run); the 1.531 uA of the failed run held no pump at all.
+
+## CI run
+
+The CI run of revision c4e4654 (`.ci/run` on a clean clone, all five cells extracted, the controller routed) read function_retention_pumps 1 / 1 / 1 and retention_pump_periods 1 / 2 / 1 at tt / ss_cold / ff_hot, a retention current of 1.773 uA at tt (model 1.756 uA) and a whole-sequence level error of 8.2 / 14.6 / 4.9 mV.

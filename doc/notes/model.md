@@ -53,4 +53,33 @@ From `signoff sim signoff/vbbgen.toml model --corner C` for each corner, at comm
 
 The transistor retention bench reads 1.53 uA and -0.717 V at tt over its 16 us window. The model's fast-mode efficiency at 20 uA is 44.9 / 45.4 / 40.9 %, against 43.6 / 44.4 / 39.6 % on the transistors with the core extracted. The model reads 1 to 1.3 points high. We have not traced the difference to a block, and the model is not used for that row.
 
-With the divider's 6 and 7 units exchanged (tests/faults/divider_units.patch) the divider deck returns a ratio of 0.538 and the model holds retention at -0.532 V at tt, so model_retention_level fails. Neither pump-down then reaches the window, and the agreement row gets no figure.
+With the divider's 6 and 7 units exchanged (the fault of that revision) the divider deck returned a ratio of 0.538 and the model held retention at -0.532 V at tt, so model_retention_level failed. Neither pump-down then reached the window, and the agreement row got no figure.
+
+## Results with the drawn core
+
+From the CI run of revision c4e4654 (`.ci/run` on a clean clone; the bench model of `signoff run signoff/vbbgen.toml`), all five analog cells extracted, the controller as its routed netlist, the divider of 7 and 8 units:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pump-down, transistors (us) | 0.778 | 1.660 | 0.657 |
+| pump-down, model (us) | 0.800 | 1.625 | 0.675 |
+| agreement (%, at most 15) | 2.78 | 2.13 | 2.76 |
+| retention supply current, 10 ms (uA) | 1.76 | 1.49 | 2.26 |
+| retention level, 10 ms (V) | -0.701 | -0.694 | -0.705 |
+| C_PUMP (pF) | 5.40 | 3.27 | 5.35 |
+| V_LOSS (mV) | 1.2 | -20 | 1.4 |
+| Q_MAX (pC) | 5.52 | 2.43 | 6.10 |
+| supply charge, pumped period at -0.70 V (pC) | 3.36 | 2.04 | 3.92 |
+| supply charge, skipped period, fast / retention (fC) | 35 / 67 | 31 / 56 | 50 / 89 |
+| V_SWITCH at VMID (mV) | -1.04 | -0.73 | -1.32 |
+| T_DECIDE (ns) | 5.5 | 13.8 | 3.1 |
+| C_WELL (pF) | 99.8 | 105.3 | 94.4 |
+| I_IDLE_WELL (nA) | 0.027 | 0.001 | 4.67 |
+| RATIO | 0.4666 | 0.4666 | 0.4666 |
+| R_DIV (MOhm) | 7.50 | 8.63 | 6.38 |
+| VDD_MIN (V) | 0.913 | 1.025 | 0.781 |
+| fast-mode efficiency at 20 uA (%) | 40.1 | 38.3 | 36.3 |
+
+The transistor rows of the same run read a retention current of 1.77 uA at tt and a fast-mode efficiency at 20 uA of 38.5 / 37.6 / 35.3 %, so the model still reads 0.7 to 1.6 points high on efficiency, and is not used for that row.
+
+With the divider's 7 and 8 units exchanged (tests/faults/divider_units.patch), the same run's fault case read a ratio of 0.5332 from the divider deck and a model retention level of -0.544, -0.535 and -0.547 V at tt, ss_cold and ff_hot, so model_retention_level fails.
