@@ -2,6 +2,10 @@
 
 * UPPER STRING, VREF TO VMID
 * Units are w=0.69 l=158.5, 0.50 MOhm at 2 kOhm/sq. Narrower poly adds current crowding and 0.95 % mismatch.
+* 7 units here and 8 below: VMID crosses 0 V at VBB = -8/7 VREF = -0.686 V, 14 mV above the target,
+* because a pump-down ends 0.5 to 1.5 pump steps past the switching point and the loop's mean
+* then centres on -0.70 V over the corners (doc/notes/ff-hot-overshoot.md). 15 units, 7.5 MOhm,
+* draw 0.17 uA from VREF.
 XRU1 VREF  nu1   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRU2 nu1   nu2   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
 XRU3 nu2   nu3   VSS sky130_fd_pr__res_xhigh_po w=0.69 l=158.5
