@@ -105,7 +105,7 @@ datasheet-plots:
 	python3 tools/datasheet_plots.py --spec build/signoff/vbbgen/spec --sweeps build/sweeps --out doc/img
 
 # TESTS AND SIGN-OFF
-test: rtl-test
+test: rtl-test routed
 	python3 -m pytest -q tests
 
 signoff: all

@@ -32,7 +32,7 @@ bstep vbb 0 i = v(vbb)*v(stepctl)/35k
 
 .control
 set num_threads=1
-save v(vdd) v(vbb) v(ready) v(xdut.pck)
+save v(vdd) v(vbb) v(ready) v(xdut.pck) i(vdd)
 tran 0.5n 34u 0 5n
 
 * WAKE-UP
@@ -48,6 +48,18 @@ meas tran vbb_ret avg v(vbb) from=6u to=30u
 meas tran pck_ret integ v(xdut.pck) from=6u to=30u
 let ret_pump_periods = floor(pck_ret/(v(vdd)[0]*25n) + 0.5)
 
+* RETENTION SUPPLY CURRENT
+* The largest mean over any 16 us window of the phase, windows starting every 0.5 us from 6 us,
+* so a window that holds the retention pump is among them
+let ret_idd_worst_ua = 0
+let window_start = 6u
+repeat 17
+  let window_end = window_start + 16u
+  meas tran idd_window avg i(vdd) from=$&window_start to=$&window_end
+  let ret_idd_worst_ua = max(ret_idd_worst_ua, -1e6*idd_window)
+  let window_start = window_start + 0.5u
+end
+
 * FAST MODE AFTER THE STEP
 meas tran vbb_peak max v(vbb) from=30u to=32u
 meas tran vbb_fast avg v(vbb) from=32u to=34u
@@ -62,6 +74,6 @@ if valid = 0
   let level_error_mv = 999
 end
 
-print level_error_mv droop_mv vbb_ret vbb_fast ret_pump_periods t_ready vbb_at_ready ready_low
+print level_error_mv droop_mv vbb_ret vbb_fast ret_pump_periods ret_idd_worst_ua t_ready vbb_at_ready ready_low
 .endc
 .end

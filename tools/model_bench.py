@@ -81,21 +81,20 @@ def prepare(folder):
         link = folder / "build" / name
         if not link.exists():
             link.symlink_to(ROOT / "build" / name)
-    kit = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not kit.is_file():
-        raise BenchError(f"no cell netlist at {kit}")
-    (folder / "kit_cells.spice").write_text(f".include {kit}\n")
 
 
 def compose(deck, folder, name):
-    """The deck with the corner's header, the configured cells and the kit's cells in front."""
+    """The deck with the corner's header and the configured cells in front.
+
+    The kit's cells come from $SIGNOFF_NETLIST too, extracted from their layout, so a kit cell
+    that the bench does not list stops ngspice rather than running from the kit's bare netlist.
+    """
     lines = (ROOT / deck).read_text().splitlines()
     if name == "transistor_pumpdown":
         lines = shorten_pumpdown(lines)
     header = [lines[0],
               f".include {environment('SIGNOFF_HEADER')}",
-              f".include {environment('SIGNOFF_NETLIST')}",
-              ".include kit_cells.spice"]
+              f".include {environment('SIGNOFF_NETLIST')}"]
     path = folder / f"{name}.spice"
     path.write_text("\n".join(header + lines[1:]) + "\n")
     return path
