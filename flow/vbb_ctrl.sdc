@@ -58,8 +58,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_input_delay -clock CLK -clock_fall -max 15 [get_ports DEC]
 set_input_delay -clock CLK -clock_fall -min 2 [get_ports DEC]
 
-# MODE only enters the two-flop synchroniser. A release of RSTN finds every register either
-# without a pending change or held clear by count_run, and at worst delays run by one period.
+# MODE only enters the two-flop synchroniser and the set input of its clock request latch.
+# A release of RSTN finds every register either without a pending change or held clear by
+# count_run, and at worst delays run by one period.
 set_false_path -from [get_ports {MODE RSTN}]
 
 # OUTPUTS
@@ -75,7 +76,7 @@ set_output_delay -clock CLK -min 0 [get_ports READY]
 # Every enable must settle within the half period in which its gate holds the clock.
 set_max_delay $half_period -to [enable_pin ready_clk READY]
 set_max_delay $half_period -to [enable_pin count_clk count_run]
-set_max_delay $half_period -to [enable_pin cmpck_raw decide]
+set_max_delay $half_period -to [enable_pin CMPCK decide]
 set_max_delay $half_period -to [enable_pin PCK pump]
 
 # count_rstn is released just after a rising CLK edge, while the same count_run holds

@@ -47,8 +47,11 @@ def test_instances_reads_cells_and_skips_comments(tmp_path):
 def test_every_kit_cell_is_extracted():
     extracted = {cell["name"] for cell in config().get("cell", [])
                  if KIT_CELL.fullmatch(cell["name"]) and cell.get("parasitics") == "c"}
-    missing = sorted(used(["benches/*.spice", "model/decks/*.spice"]) - extracted)
+    cells = used(["benches/*.spice", "model/decks/*.spice"])
+    missing = sorted(cells - extracted)
     assert not missing, f"kit cells simulated from their bare netlists: {', '.join(missing)}"
+    unused = sorted(extracted - cells)
+    assert not unused, f"kit cells configured that nothing uses: {', '.join(unused)}"
 
 
 def test_model_bench_lists_its_kit_cells():

@@ -156,7 +156,12 @@ module vbb_ctrl_tb;
     // STOPPED CLOCKS
     int stopped_edges = 0;
     bit watch_stopped = 1'b0;
-    always @(dut.count_clk or dut.ready_clk) if (watch_stopped) stopped_edges++;
+    always @(dut.count_clk or dut.ready_clk or dut.sync_clk) if (watch_stopped) stopped_edges++;
+
+    // The synchroniser and READY clocks also stand still in steady retention.
+    int steady_edges = 0;
+    bit watch_steady = 1'b0;
+    always @(dut.ready_clk or dut.sync_clk) if (watch_steady) steady_edges++;
 
     // SEQUENCE HELPERS
     task automatic periods(input int count);
@@ -245,6 +250,8 @@ module vbb_ctrl_tb;
         decisions_before = decisions;
         pumps_before = pumps;
         pumps_wanted = 0;
+        steady_edges = 0;
+        watch_steady = 1'b1;
         repeat (frames) begin
             answer = $random(seed) & 1;
             pumps_wanted += answer;
@@ -259,6 +266,8 @@ module vbb_ctrl_tb;
         check(pumps - pumps_before == pumps_wanted,
               $sformatf("%0d pump periods in retention, expected %0d", pumps - pumps_before, pumps_wanted));
         check(READY === 1'b1, "READY lost in retention");
+        watch_steady = 1'b0;
+        check(steady_edges == 0, $sformatf("%0d edges on stopped clocks in retention", steady_edges));
     endtask
 
     task automatic switch_to_fast(input real phase);
