@@ -15,6 +15,7 @@ set plate_in     0.2    ;# bottom plate around the MIM, MIM around the top plate
 set plate_via    1.66   ;# bottom plate beyond the MIM on its via side
 set plate_gap    0.44   ;# plain bottom-plate edges facing, 0.84 between MIMs
 set track_pitch  0.9    ;# metal 3, 0.34 wide
+set logic_pitch  0.7    ;# the same in the logic channels, for shorter stubs and columns
 set spine_pitch  0.9    ;# metal 2, 0.28 wide
 
 # HELPERS
@@ -71,13 +72,18 @@ cellname rename (UNNAMED) vbb_cmp
 # PLAN
 # The replica units stand in one row at the right edge, as tall as the cell. Left
 # of them, the four MIM units sit at the bottom and the transistors above them in
-# five rows: NMOS logic, PMOS logic, the core (cross pairs, resets and output
-# inverters, both kinds side by side) and the two input pair rows. Every row has
-# its drains and sources up and its gates down. Each row meets the next in a
-# channel of metal 3 tracks, one a net, which metal 2 stubs reach straight from
-# the strips and the gate pads. Rows that share a channel are half a pitch apart,
-# so no two stubs meet. Metal 2 columns join a net's tracks across rows, at the
-# axis and at empty PMOS logic places. Only the inputs go out to spines.
+# five rows: the SR latch, the tail NAND3 with the clock inverter, the core (cross
+# pairs, resets, output inverters and the tail switch) and the two input pair rows.
+# The logic and core rows hold both kinds side by side. Each row meets the next in
+# a channel of metal 3 tracks, one a net, which metal 2 stubs reach straight from
+# the strips and the gate pads. A row has its drains and sources up and its gates
+# down, except the flipped devices, which turn both round. So the latch and the
+# NAND3 meet setb and rstb in one channel, the output inverters drive setb and rstb
+# down into the channel above the NAND3, and tailg and ckb stay in that channel.
+# Rows that share a channel are half a pitch apart, so no two stubs meet. Metal 2
+# columns join a net's tracks across rows at empty places. Only the inputs go out
+# to spines. Every switching net is kept short, since its wiring is charged from
+# VDD in every decision.
 # The core holds every device on out1 and out2, so those nets use two channels and
 # a short column on the axis. Tracks of the two sides lie in mirror order, so that
 # p1 and p2 have the same neighbours; a - leaves a track empty. out1 and out2
@@ -85,71 +91,73 @@ cellname rename (UNNAMED) vbb_cmp
 # and out2 crosses out1 on metal 4, because a difference of a tenth of a
 # femtofarad between them moves the switching point by about a millivolt.
 set channels {
-    bottom {CMPCK DEC decb setb rstb}
-    low    {nb na ng1 ng2 CMPCK setb DEC decb rstb tailg ckb}
-    high   {VSS VDD tailr tailg DEC decb ckb - out1|out2}
-    supply {setb - out1|out2 - rstb - p1 p2 - VMID vrn}
+    bottom {nb|na decb DEC}
+    low    {VSS VDD CMPCK rstb|setb DEC|decb}
+    high   {VSS VDD ng2 ng1 tailg rstb|setb ckb - out1|out2}
+    supply {tailr out1|out2 - p1 p2 - VMID vrn}
     pair   {p2 p1 - - VMID vrn}
     top    {p1 p2}
 }
 set spine_left  {VMID}
 set spine_right {vrn}
 
-# columns: net, PMOS logic place, offset from its centre
+# columns: net, place in whole pitches, offset from it
 set columns {
     out1 0 -0.44
-    setb -4 -0.44  DEC -4 0  decb -4 0.44
-    rstb 4 0.44  tailg 4 0  ckb 4 -0.44
-    CMPCK 6 0.44
+    rstb -4 0  setb 3 0
+    DEC -0.5 0  decb 0.5 0
     p1 -1 -1.505  p2 1 1.505
 }
 
 # DEVICES
-# row, place, name, kind, w, l, source, drain, gate. Logic PMOS stand at whole
+# row, place, name, kind, w, l, source, drain, gate. The NAND3 row stands at whole
 # pitches, the other rows at half pitches. Sources are on the left strip, except
-# on the right half of the core, which mirrors the left.
+# on the right half of the core, which mirrors the left. No two PMOS stand side by
+# side but at the right end of the core, where one n-well covers them.
 set n_lvt sky130_fd_pr__nfet_01v8_lvt
 set p_lvt sky130_fd_pr__pfet_01v8_lvt
 set nfet  sky130_fd_pr__nfet_01v8
 set pfet  sky130_fd_pr__pfet_01v8
 set table {
-    nmos -8 xmlb4 nfet 0.42 0.15 VSS nb DEC
-    nmos -7 xmlb3 nfet 0.42 0.15 nb decb rstb
-    nmos -6 xmla4 nfet 0.6 0.15 VSS na decb
-    nmos -5 xmla3 nfet 0.6 0.15 na DEC setb
-    nmos -3 xmg6 nfet 0.84 0.15 VSS ng2 rstb
-    nmos -2 xmg5 nfet 0.84 0.15 ng2 ng1 setb
-    nmos -1 xmg4 nfet 0.84 0.15 ng1 tailg CMPCK
-    nmos 0 xmckn nfet 0.42 0.15 VSS ckb CMPCK
-    plogic -8 xmlb2 pfet 0.42 0.15 VDD decb DEC
-    plogic -7 xmlb1 pfet 0.7 0.15 VDD decb rstb
-    plogic -6 xmla2 pfet 0.42 0.15 VDD DEC decb
-    plogic -5 xmla1 pfet 0.42 0.15 VDD DEC setb
-    plogic -3 xmg2 pfet 0.7 0.15 VDD tailg setb
-    plogic -2 xmt_a pfet 2 0.15 VDD tailr tailg
-    plogic -1 xmg1 pfet 0.7 0.15 VDD tailg CMPCK
-    plogic 0 xmt_b pfet 2 0.15 VDD tailr tailg
-    plogic 1 xmg3 pfet 0.7 0.15 VDD tailg rstb
-    plogic 2 xmckp pfet 0.42 0.15 VDD ckb CMPCK
-    core -5 xms1p pfet 0.42 0.15 VDD setb out2
-    core -4 xms1n nfet 0.84 0.15 VSS setb out2
+    latch -5 xmlb1 pfet 0.7 0.15 VDD decb rstb
+    latch -4 xmlb3 nfet 0.42 0.15 nb decb rstb
+    latch -3 xmlb2 pfet 0.42 0.15 VDD decb DEC
+    latch -2 xmlb4 nfet 0.42 0.15 VSS nb DEC
+    latch 1 xmla4 nfet 0.6 0.15 VSS na decb
+    latch 2 xmla2 pfet 0.42 0.15 VDD DEC decb
+    latch 3 xmla3 nfet 0.6 0.15 na DEC setb
+    latch 4 xmla1 pfet 0.42 0.15 VDD DEC setb
+    gate -3 xmckp pfet 0.42 0.15 VDD ckb CMPCK
+    gate -2 xmckn nfet 0.42 0.15 VSS ckb CMPCK
+    gate -1 xmg3 pfet 0.7 0.15 VDD tailg rstb
+    gate 0 xmg6 nfet 0.84 0.15 VSS ng2 rstb
+    gate 1 xmg1 pfet 0.7 0.15 VDD tailg CMPCK
+    gate 2 xmg5 nfet 0.84 0.15 ng2 ng1 setb
+    gate 4 xmg4 nfet 0.84 0.15 ng1 tailg CMPCK
+    gate 5 xmg2 pfet 0.7 0.15 VDD tailg setb
+    core -5 xms2p pfet 0.42 0.15 VDD rstb out1
+    core -4 xms2n nfet 0.84 0.15 VSS rstb out1
     core -3 xmr1 nfet 0.42 0.15 VSS out1 ckb
     core -2 xmp1 p_lvt 1.5 0.35 p1 out1 out2
     core -1 xmn1 n_lvt 0.42 0.15 VSS out1 out2
     core 0 xmn2 n_lvt 0.42 0.15 VSS out2 out1
     core 1 xmp2 p_lvt 1.5 0.35 p2 out2 out1
     core 2 xmr2 nfet 0.42 0.15 VSS out2 ckb
-    core 3 xms2n nfet 0.84 0.15 VSS rstb out1
-    core 4 xms2p pfet 0.42 0.15 VDD rstb out1
+    core 3 xms1n nfet 0.84 0.15 VSS setb out2
+    core 4 xms1p pfet 0.42 0.15 VDD setb out2
+    core 5 xmt_a pfet 2 0.15 VDD tailr tailg
+    core 6 xmt_b pfet 2 0.15 VDD tailr tailg
 }
+set flipped {xmlb1 xmlb3 xmlb2 xmlb4 xmla4 xmla2 xmla3 xmla1 xms2p xms2n xms1n xms1p}
 
 # ROWS AND CHANNELS
 # bottom to top: channel, row, channel, ...
-set row_height {nmos 2.41 plogic 3.66 core 3.16 pair1 3.0 pair2 3.0}
-set channel_up {nmos low plogic high core supply pair1 pair pair2 top}
-set channel_down {nmos bottom plogic low core high pair1 supply pair2 pair}
+set row_height {latch 2.27 gate 2.41 core 3.66 pair1 3.0 pair2 3.0}
+set channel_up {latch low gate high core supply pair1 pair pair2 top}
+set channel_down {latch bottom gate low core high pair1 supply pair2 pair}
+set tie_way {latch up gate down core down}
 set y 64.0
-foreach item {bottom nmos low plogic high core supply pair1 pair pair2 top} {
+foreach item {bottom latch low gate high core supply pair1 pair pair2 top} {
     if {[dict exists $channels $item]} {
         set y [expr {$y + 0.5}]
         foreach entry [dict get $channels $item] {
@@ -157,7 +165,7 @@ foreach item {bottom nmos low plogic high core supply pair1 pair pair2 top} {
                 set track_y($item,$net) [expr {$y + 0.17}]
                 set track_x($item,$net) {}
             }
-            set y [expr {$y + $track_pitch}]
+            set y [expr {$y + ($item in {bottom low} ? $logic_pitch : $track_pitch)}]
         }
         set y [expr {$y + 0.3}]
     } else {
@@ -214,18 +222,46 @@ foreach row {pair1 pair2} order [list $order1 $order2] {
 }
 
 # TRANSISTORS
-# In the core, each device's guard ring has its own piece of rail, which a stub
-# takes down to the VDD or VSS track of the channel below.
+# Every device has its guard ring on a piece of rail of its own, which a stub
+# takes to the VDD or VSS track of the channel named in tie_way. A flipped device
+# uses its upper gate pad and takes its drain and source down, so that a gate can
+# meet its input in the channel above and its output in the channel below.
+proc device_x {row place} {
+    global pitch
+    set x [expr {($row eq "gate" ? $place : $place + 0.5) * $pitch}]
+    expr {abs($x) < 1e-9 ? 0 : $x}
+}
+
+# stubs that enter each channel, so that a tie can keep clear of them
+foreach {net place offset} $columns {
+    foreach key [array names track_y *,$net] {
+        lappend crowd([lindex [split $key ,] 0]) [expr {$place * $pitch + $offset}]
+    }
+}
+lappend crowd(high) 0.44
+lappend crowd(supply) 0.44
+foreach {row place name kind w l source drain gate} $table {
+    set x [device_x $row $place]
+    set side [expr {$row eq "core" && $place >= 0 ? 1 : -1}]
+    set sd [expr {$l / 2.0 + 0.145}]
+    set turned [expr {$name in $flipped}]
+    set way_sd [dict get [expr {$turned ? $channel_down : $channel_up}] $row]
+    set way_gate [dict get [expr {$turned ? $channel_up : $channel_down}] $row]
+    lappend crowd($way_gate) $x
+    if {$source ni {VDD VSS}} {lappend crowd($way_sd) [expr {$x + $side * $sd}]}
+    if {$drain ni {VDD VSS}} {lappend crowd($way_sd) [expr {$x - $side * $sd}]}
+}
+
 foreach {row place name kind w l source drain gate} $table {
     set kind [set $kind]
-    set x [expr {($row eq "plogic" ? $place : $place + 0.5) * $pitch}]
-    set x [expr {abs($x) < 1e-9 ? 0 : $x}]
+    set x [device_x $row $place]
     set y_base $base($row)
     set height [mos $name $kind $x $y_base $w $l]
     set y_mid [expr {$y_base + $height / 2.0}]
     set sd [expr {$l / 2.0 + 0.145}]
     set ring [expr {$l / 2.0 + 0.715}]
     set side [expr {$row eq "core" && $place >= 0 ? 1 : -1}]
+    set turned [expr {$name in $flipped}]
     set up [dict get $channel_up $row]
     set down [dict get $channel_down $row]
 
@@ -239,57 +275,76 @@ foreach {row place name kind w l source drain gate} $table {
             continue
         }
         via1 $x_strip $y_mid
-        stub $up $net $x_strip $y_mid
+        stub [expr {$turned ? $down : $up}] $net $x_strip $y_mid
     }
-    set y_gate [expr {$y_base + $gate_rise}]
-    set y_via [expr {$y_gate - 0.04}]
-    rect m1 [expr {$x - 0.145}] [expr {$y_via - 0.17}] [expr {$x + 0.145}] [expr {$y_gate + 0.115}]
-    via1 $x $y_via
-    stub $down $gate $x $y_via
 
-    # unused upper gate pad, grown to the metal 1 minimum area
+    # gate pads: the one in use gets a via, the other is grown to the metal 1 minimum area
+    set y_low [expr {$y_base + $gate_rise}]
     set y_top [expr {$y_base + $height - $gate_rise}]
-    rect m1 [expr {$x - 0.145}] [expr {$y_top - 0.115}] [expr {$x + 0.145}] [expr {$y_top + 0.2}]
+    if {$turned} {
+        set y_via [expr {$y_top + 0.04}]
+        rect m1 [expr {$x - 0.145}] [expr {$y_top - 0.115}] [expr {$x + 0.145}] [expr {$y_via + 0.17}]
+        via1 $x $y_via
+        stub $up $gate $x $y_via
+        rect m1 [expr {$x - 0.145}] [expr {$y_low - 0.2}] [expr {$x + 0.145}] [expr {$y_low + 0.115}]
+    } else {
+        set y_via [expr {$y_low - 0.04}]
+        rect m1 [expr {$x - 0.145}] [expr {$y_via - 0.17}] [expr {$x + 0.145}] [expr {$y_low + 0.115}]
+        via1 $x $y_via
+        stub $down $gate $x $y_via
+        rect m1 [expr {$x - 0.145}] [expr {$y_top - 0.115}] [expr {$x + 0.145}] [expr {$y_top + 0.2}]
+    }
 
-    # guard ring onto the rail
+    # guard ring onto its rail and the rail to a supply track, clear of other stubs
+    set tie_up [expr {[dict get $tie_way $row] eq "up"}]
+    set y_rail [expr {$tie_up ? $y_base + $height : $y_base}]
+    set channel [expr {$tie_up ? $up : $down}]
     foreach dx {-0.45 0.45} {
         set xc [expr {$x + $dx}]
-        rect mcon [expr {$xc - 0.085}] [expr {$y_base - 0.085}] [expr {$xc + 0.085}] [expr {$y_base + 0.085}]
+        rect mcon [expr {$xc - 0.085}] [expr {$y_rail - 0.085}] [expr {$xc + 0.085}] [expr {$y_rail + 0.085}]
     }
-    if {$row eq "core"} {
-        hwire m1 [expr {$x - $ring}] [expr {$x + $ring}] $y_base
-        set x_tie [expr {$x + $side * 0.45}]
-        set taken {0.44}
-        foreach {net place offset} $columns {
-            lappend taken [expr {$place * $pitch + $offset}]
+    hwire m1 [expr {$x - $ring}] [expr {$x + $ring}] $y_rail
+    set best -1
+    foreach x_try [list [expr {$x + $side * 0.45}] [expr {$x - $side * 0.45}]] {
+        set clear 10.0
+        foreach x_other $crowd($channel) {
+            if {abs($x_other - $x) < 1e-6} continue
+            set clear [expr {min($clear, abs($x_try - $x_other))}]
         }
-        foreach x_column $taken {
-            if {abs($x_tie - $x_column) < 0.5} {set x_tie [expr {$x - $side * 0.45}]}
+        if {$clear > $best + 0.01} {
+            set best $clear
+            set x_tie $x_try
         }
-        via1 $x_tie $y_base
-        stub $down [expr {[string match *nfet* $kind] ? "VSS" : "VDD"}] $x_tie $y_base
+        if {$clear >= 0.5} break
     }
+    if {$best < 0.5} {puts "WARNING: tie of $name is $best um from a stub"}
+    lappend crowd($channel) $x_tie
+    via1 $x_tie $y_rail
+    stub $channel [expr {[string match *nfet* $kind] ? "VSS" : "VDD"}] $x_tie $y_rail
 }
 
+# The tail switch and xms1p stand closer than the n-well spacing, so one well
+# covers all three
+rect nwell [expr {[device_x core 4] - 1.055}] [expr {$base(core) - 0.265}] [expr {[device_x core 6] + 1.055}] [expr {$base(core) + 2.345}]
+rect nwell [expr {[device_x core 5] - 1.055}] [expr {$base(core) - 0.265}] [expr {[device_x core 6] + 1.055}] [expr {$base(core) + 3.925}]
+
 # RAILS
-# metal 1 over the lower guard rings: VSS under the NMOS logic, VDD under the PMOS
-# logic and the pair; one n-well over the PMOS logic, one over the pair
+# metal 1 over the lower guard rings of the pair and one n-well over it. The left
+# end comes down to the VDD tracks of the logic channels.
 set rail_x1 [expr {-8 * $pitch - 1.4}]
 set rail_x2 [expr {3.5 * $pair_pitch + $pair_ring + 0.6}]
-foreach row {plogic pair1 pair2} {
+foreach row {pair1 pair2} {
     hwire m1 $rail_x1 $rail_x2 $base($row)
 }
 set vdd_top [expr {$base(pair2) + 0.15}]
-foreach x [list $rail_x1 $rail_x2] {
-    vwire m1 $x [expr {$base(plogic) - 0.15}] $vdd_top
-}
-rect nwell [expr {$rail_x1 - 0.2}] [expr {$base(plogic) - 0.3}] [expr {$rail_x2 + 0.2}] [expr {$base(plogic) + 3.96}]
+vwire m1 $rail_x1 [expr {$track_y(low,VDD) - 0.2}] $vdd_top
+vwire m1 $rail_x2 [expr {$base(pair1) - 0.15}] $vdd_top
 rect nwell [expr {$rail_x1 - 0.2}] [expr {$base(pair1) - 0.3}] [expr {$rail_x2 + 0.2}] [expr {$base(pair2) + 3.3}]
 
 # TAIL
 # The tail never leaves the pair rows: a minimum metal 3 strap runs over each row's
 # source strips, and both straps end in the gap right of the last pair unit. XRT
-# stands there in the supply channel, so that only tailr runs down to the logic.
+# stands there in the supply channel, right above the tail switch in the core.
 set xrt_x [expr {3 * $pair_pitch}]
 set strap_x1 [expr {-2.5 * $pair_pitch - 0.79 - 0.17}]
 foreach row {pair1 pair2} {
@@ -309,9 +364,7 @@ set head_down [expr {$xrt_y - 2.5}]
 via1 $xrt_x $head_up
 vwire m2 $xrt_x $head_up [expr {$strap_y(pair2) + 0.185}] 0.28
 via1 $xrt_x $head_down
-vwire m2 $xrt_x $head_down [expr {$track_y(high,tailr) - 0.185}] 0.28
-via2 $xrt_x $track_y(high,tailr)
-lappend track_x(high,tailr) $xrt_x
+stub supply tailr $xrt_x $head_down
 
 # SPINES
 set x_right [expr {max(-$rail_x1, $rail_x2) + 0.8}]
@@ -362,12 +415,14 @@ lappend track_x(high,out2) -1.3
 
 # SUPPLY TRACKS AND PIN TRACKS
 set cell_x1 [expr {$x_left - 1.5}]
-lappend track_x(high,VSS) [expr {$cell_x1 + 0.25}]
-lappend track_x(high,VDD) $rail_x1
-set dec_x [expr {$x_left + $spine_pitch}]
+foreach channel {low high} {
+    lappend track_x($channel,VSS) [expr {$cell_x1 + 0.25}]
+    lappend track_x($channel,VDD) $rail_x1
+}
+set dec_x [expr {[tcl::mathfunc::min {*}$track_x(low,DEC)] - 0.6}]
 lappend track_x(low,DEC) $dec_x
-set ck_x [expr {$x_right + 0.5}]
-lappend track_x(bottom,CMPCK) $ck_x
+set ck_x [expr {[tcl::mathfunc::max {*}$track_x(low,CMPCK)] + 0.6}]
+lappend track_x(low,CMPCK) $ck_x
 
 # MIM UNITS
 # Two rows of two, via strips outwards, plain edges facing on the axis. The bottom
@@ -461,11 +516,12 @@ foreach net $spine_nets {
     vwire m2 $spine_x($net) $spine_y1($net) $spine_y2($net) 0.28
 }
 
-# VSS rail to the substrate ring, supply tracks down to metal 1
-hwire m1 $cell_x1 [expr {0.5 * $pitch + 0.9}] $base(nmos)
-stack [expr {$cell_x1 + 0.25}] $track_y(high,VSS) 1 3
-via2 $rail_x1 $track_y(high,VDD)
-via1 $rail_x1 $track_y(high,VDD)
+# supply tracks down to the ring and the VDD rail
+foreach channel {low high} {
+    stack [expr {$cell_x1 + 0.25}] $track_y($channel,VSS) 1 3
+    via2 $rail_x1 $track_y($channel,VDD)
+    via1 $rail_x1 $track_y($channel,VDD)
+}
 
 # mim bottom plates down to the ring
 set plate_x [expr {$half_gap + $lower_m3 - 1.0}]
@@ -480,7 +536,7 @@ tap_ring psubdiff psc $cell_x1 $cell_y1 $cell_x2 $cell_y2
 
 # PINS AND LABELS
 set pin_y [expr {$block_top + 1.0}]
-set ck_y $track_y(bottom,CMPCK)
+set ck_y $track_y(low,CMPCK)
 pin CMPCK metal3 [expr {$ck_x - 0.33}] [expr {$ck_y - 0.17}] [expr {$ck_x + 0.17}] [expr {$ck_y + 0.17}] 1
 vwire m2 $spine_x(VMID) $spine_y1(VMID) $pin_y 0.28
 pin VMID metal2 [expr {$spine_x(VMID) - 0.14}] [expr {$pin_y - 0.4}] [expr {$spine_x(VMID) + 0.14}] $pin_y 2
@@ -491,7 +547,11 @@ pin VSS metal1 [expr {$cell_x1 + 0.09}] [expr {$cell_y1 + 0.09}] [expr {$cell_x1
 box [um [expr {$strap_x1 + 0.1}]] [um [expr {$strap_y(pair1) - 0.1}]] [um [expr {$strap_x1 + 0.3}]] [um [expr {$strap_y(pair1) + 0.1}]]
 label tail c metal3
 foreach net {ckb tailg ng1 ng2 tailr p1 p2 out1 out2 setb rstb decb na nb vrn} {
-    set key [lindex [lsort [array names track_y *,$net]] 0]
+    set keys [lsort [array names track_y *,$net]]
+    set key [lindex $keys 0]
+    foreach other $keys {
+        if {[llength $track_x($other)] > [llength $track_x($key)]} {set key $other}
+    }
     set x [expr {[tcl::mathfunc::min {*}$track_x($key)] + 0.1}]
     box [um $x] [um [expr {$track_y($key) - 0.1}]] [um [expr {$x + 0.2}]] [um [expr {$track_y($key) + 0.1}]]
     label $net c metal3
