@@ -313,3 +313,34 @@ its runs; the notes hold the figures.
        (doc/notes/function-retention-phase.md, doc/notes/convergence.md).
      - function_retention_pumps and retention_pump_periods in the CI run named in the
        datasheet.
+
+Review of the controller's switching current
+--------------------------------------------
+
+A later review simulated the controller's sky130_fd_sc_hd cells from the kit's layouts,
+extracted, where every bench had used the kit's SPICE netlists, which carry no junction areas
+and no inner wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the controller's cells extracted, the controller draws 2.75 uA in retention at tt
+       (1.43 uA from the bare netlists), so the retention supply current reads 3.15 uA at tt
+       (limit 3), also over the worst 16 us window of a start from 0 V, and the efficiency at
+       ff_hot reads 34.1 % (limit 35).
+     - serious
+     - Every kit cell of the benches and of the model's block runs is simulated from the
+       kit's layout, extracted. The MODE synchroniser is clocked only while MODE changes,
+       through a set-reset clock request; CMPCK comes from one nor2b_2; DEC meets three
+       gates and no inverter; the clock gates are kit cells in the RTL. The comparator's logic
+       rows were redrawn for 17 % less decision energy
+       (doc/notes/ctrl-switching.md, doc/notes/cmp-layout-energy.md).
+     - retention_current, function_retention_current (the worst 16 us window of the whole
+       sequence's retention phase from a start at 0 V), efficiency at every corner and
+       model_retention_current in the CI run named in the datasheet; tests/test_kit_cells.py;
+       the stopped-clock checks of ``make rtl-test``.

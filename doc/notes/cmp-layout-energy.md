@@ -60,7 +60,7 @@ ng1 and ng2 grew because the NAND3 stack now crosses from the rstb half to the s
 
 The decision energy fell by 17 % at ff_hot and tt, and the decision is 17 % faster at ss_cold, because out1 and out2 and the logic nets carry less. At ff_hot the kick between the inputs grew from 0.97 to 1.13 mV, within the 2 mV of the level budget, while the kick at VMID fell.
 
-`signoff sim -j 1 signoff/vbbgen.toml fast --corner ff_hot --samples 0` on the branch (comparator, pump and ECG extracted) gave efficiency_pct 36.02 (limit 35), vbb_mean_v -0.701, vbb_ripple_mv 55.6, pump_periods 18 and dead_time_ns 0.132, in 2 min 51 s. cmp-layout gives 35.24 % for the old layout, with vbb_mean_v -0.7234 and 26.0 mV of ripple. That run was not repeated here, and its mean level and ripple differ from this one, so the difference of 0.8 points cannot be put down to the comparator alone.
+`signoff sim -j 1 signoff/vbbgen.toml fast --corner ff_hot --samples 0` on the branch (all five analog cells extracted, the controller's kit cells still from the kit's bare netlists) gave efficiency_pct 36.02 (limit 35), vbb_mean_v -0.701, vbb_ripple_mv 55.6, pump_periods 18 and dead_time_ns 0.132, in 2 min 51 s. cmp-layout gives 35.24 % for the old layout, with vbb_mean_v -0.7234 and 26.0 mV of ripple. That run was not repeated here, and its mean level and ripple differ from this one, so the difference of 0.8 points cannot be put down to the comparator alone.
 
 We also tried a track pitch of 1.3 um in every channel on the old layout. Every switching net gained 0.4 to 1 fF, because the coupling to the neighbouring tracks turns into coupling to the substrate and the columns grow longer. Only shorter wires help.
 
@@ -70,4 +70,4 @@ We also tried a track pitch of 1.3 um in every channel on the old layout. Every 
 - cmp_noise, which already failed on the extracted comparator (cmp-layout).
 - The mismatch row on the old layout in this checkout.
 
-The floorplan and pin table in cmp-layout still describe the old logic rows, and its wiring table the old figures.
+The floorplan, pin table and wiring table in cmp-layout are those of the old logic rows, which this note replaces. With the controller's kit cells extracted and its switching cut, the efficiency at ff_hot reads 36.14 % with this layout and 35.29 % with the old one (Controller switching current with its cells extracted).

@@ -1,6 +1,6 @@
 # Drawn comparator
 
-This note describes the comparator with the replica of the 6 and 7 unit divider. The replica now has 7 and 8 units; Comparator replica for the 7 and 8 unit divider gives the changes and their runs.
+This note describes the comparator with the replica of the 6 and 7 unit divider. The replica now has 7 and 8 units; Comparator replica for the 7 and 8 unit divider gives the changes and their runs. The logic rows, the places of the CMPCK and DEC pins and the wiring of the switching nets have changed again since; Comparator logic rows for decision energy describes them.
 
 vbb_cmp is drawn by layout/vbb_cmp.tcl with the kit's generators for every transistor, resistor and MIM unit, and plain paint for wires, rails and the substrate ring. `make layout` writes build/layout/vbb_cmp.gds and `make layout-png` renders doc/img/vbb_cmp.png. The cell is judged in signoff/vbb_core.toml (DRC in the kit's KLayout deck and Magic, LVS with Magic and Netgen, capacitance-only extraction, the offset row) and simulated from its layout in signoff/vbbgen.toml.
 

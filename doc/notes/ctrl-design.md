@@ -1,6 +1,6 @@
 # Controller (vbb_ctrl)
 
-The controller turns the comparator's decision into pump periods. It is written in SystemVerilog (rtl/vbb_ctrl.sv), mapped onto sky130_fd_sc_hd by Yosys and simulated at transistor level from the generated SPICE netlist. `make rtl` writes build/rtl/vbb_ctrl.v and build/rtl/vbb_ctrl.spice, and `make rtl-test` runs the Icarus testbench. The mapped block has 27 cells: 9 flops, one latch, 16 gates and a tie cell.
+The controller turns the comparator's decision into pump periods. It is written in SystemVerilog (rtl/vbb_ctrl.sv), mapped onto sky130_fd_sc_hd by Yosys and simulated at transistor level from the generated SPICE netlist. `make rtl` writes build/rtl/vbb_ctrl.v and build/rtl/vbb_ctrl.spice, and `make rtl-test` runs the Icarus testbench. The mapped block has 35 cells: 9 flops, one latch, 24 gates and a tie cell.
 
 ## Ports
 
@@ -25,7 +25,7 @@ A decided period starts at a rising CLK edge. CMPCK rises with the falling CLK e
 - Retention mode decides one period in 16. A ripple divide-by-16 counts CLK, and the period in which the count is 0 is decided.
 - From reset until READY every period is decided, whatever MODE says, because the prescaler is held clear at a count of 0.
 - READY is set at the rising CLK edge that ends the first decision with DEC = 0 after a decision with DEC = 1, so it rises as VBB crosses the comparator's level going down. After that its clock is held high, so it is cleared only by RSTN.
-- MODE passes through two flops on CLK. A change to fast clears the prescaler asynchronously, and the next CLK low phase is decided. The first fast decision comes 75 to 125 ns after the MODE edge, within 3 periods.
+- MODE passes through two flops on CLK, which are clocked only while MODE and the flops disagree. A change to fast clears the prescaler asynchronously, and the next CLK low phase is decided. The first fast decision comes 75 to 125 ns after the MODE edge, within 3 periods.
 - A change to retention releases the prescaler at a count of 0, so the period after the change is decided and the next one 16 periods later.
 
 In reset every register is cleared and PCK, CMPCK and READY are low. The first rising CLK edge after RSTN is released sets `run`, and only then does CMPCK start. This keeps a release in the CLK low phase from cutting a CMPCK pulse short.
@@ -48,13 +48,15 @@ Every clock gate enable changes just after a rising CLK edge while CLK is still 
 
 | Register | Cell | Clock | Cleared by | Function |
 |---|---|---|---|---|
-| mode_meta, mode_fast | dfrtp_1 | CLK | RSTN | MODE synchroniser |
+| mode_meta, mode_fast | dfrtp_1 | sync_clk = CLK and the clock request | RSTN | MODE synchroniser |
 | run, pumped, READY | dfrtp_1 | ready_clk = CLK or READY | RSTN | first edge after reset, first DEC = 1 decision, ready flag |
 | count[0] | dfrtn_1 | count_clk = not CLK and count_run, falls at the rising CLK edge | count_rstn | prescaler |
 | count[1..3] | dfrtn_1 | falling edge of the previous stage | count_rstn | prescaler |
 | pump | dlrtn_1 | transparent while CLK is low | RSTN | pump clock gate, PCK = CLK and pump |
 
-count_run is READY and not mode_fast, and count_rstn is RSTN and count_run. The prescaler clock and the READY clock are therefore stopped in fast mode once READY is set, and only the two synchroniser flops, the pump latch and the two output gates see CLK.
+count_run is READY and not mode_fast, and count_rstn is RSTN and count_run. The prescaler clock and the READY clock are therefore stopped in fast mode once READY is set, and with MODE steady only the pump latch and the two output gates see CLK switch their outputs.
+
+The synchroniser's clock request is a set-reset latch of two NOR gates (sync_request and sync_keep). It is set whenever MODE, mode_meta and mode_fast disagree, at any time, and a NOR3 of CLK, the disagreement and the latch's other output clears it while CLK is low. sync_clk is CLK and the request, so a pulse that has started is never cut short, and the clear term lasts until the latch has flipped. A MODE edge in the CLK high phase gives at worst a short pulse, in which mode_meta samples a changing input, as a first synchroniser stage may, and mode_fast samples its own value. RSTN holds the request set. The latch is a loop of two gates, which Yosys reports as a combinational loop and OpenSTA breaks.
 
 These points matter for the timing constraints of the routed block:
 
@@ -62,11 +64,11 @@ These points matter for the timing constraints of the routed block:
 - count_clk, count[0] to count[2] and ready_clk are generated clocks. count_clk is CLK inverted and gated.
 - MODE and RSTN are asynchronous. A release of RSTN close to a rising CLK edge can make `run` late by one period, which only delays the first decision.
 
-CMPCK is made by a kit nor2b_1 from CLK and `decide` and driven by a clkbuf_1. Both are instantiated in the RTL under `ifdef SYNTHESIS` (see the note on the comparator clock drive).
+CMPCK is made and driven by a kit nor2b_2 from CLK and `decide`. The clock gates of the prescaler, READY and the synchroniser, the request latch and the three gates on DEC are kit cells instantiated in the RTL under `ifdef SYNTHESIS`, so that no cell on CLK or DEC switches more than it must (Controller switching current with its cells extracted).
 
 ## Netlist
 
-rtl/synth.tcl reads the RTL with `read_verilog -sv`, maps it with the tt 1.8 V Liberty file and ties constants through conb_1. The low-power isolation cells and the clock inverters are kept out of the mapping. tools/spice_netlist.py writes the subcircuit from Yosys's JSON netlist, takes each cell's port order from the kit's SPICE library and adds an estimated wire load on every net of 0.5 fF plus 0.5 fF for each input pin it drives. Note that the kit's cell netlists carry no junction areas, so the simulated switching current is somewhat low until the block is extracted.
+rtl/synth.tcl reads the RTL with `read_verilog -sv`, maps it with the tt 1.8 V Liberty file and ties constants through conb_1. The low-power isolation cells and the clock inverters are kept out of the mapping. tools/spice_netlist.py writes the subcircuit from Yosys's JSON netlist, takes each cell's port order from the kit's SPICE library and adds an estimated wire load on every net of 0.5 fF plus 0.5 fF for each input pin it drives. The kit's cell netlists carry no junction areas and no inner wiring, so every bench simulates each kit cell from the kit's layout, extracted by Magic with capacitance only (the `[[cell]]` entries of signoff/vbbgen.toml).
 
 ## Verification
 
@@ -98,15 +100,15 @@ The block bench (benches/ctrl.spice) runs the netlist for 4.45 us with CLK throu
 
 ## Results
 
-`signoff sim signoff/vbbgen.toml ctrl --corner tt,ss_cold,ff_hot`, schematic netlist, with the READY rule of this revision.
+`signoff sim -j 3 signoff/vbbgen.toml ctrl --corner tt,ss_cold,ff_hot`, routed netlist, every kit cell extracted from the kit's layout.
 
 | Corner | pck_pulses_fast | pck_pulses_ret | t_ready_ns | idd_ret_ua |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 10 | 3 | 290.0 | 1.257 |
-| ss_cold, 1.1 V, 0 C | 10 | 3 | 295.0 | 1.061 |
-| ff_hot, 1.3 V, 70 C | 10 | 3 | 289.0 | 1.532 |
+| tt, 1.2 V, 27 C | 10 | 3 | 290.8 | 2.037 |
+| ss_cold, 1.1 V, 0 C | 10 | 3 | 299.0 | 1.810 |
+| ff_hot, 1.3 V, 70 C | 10 | 3 | 289.4 | 2.293 |
 
-The retention current is that of the first controller to within 1 nA, since the added flop and gate do not switch once READY is set. The delays below were read from the waveforms of the first controller's runs of this bench. The cells on those paths are unchanged.
+The same bench read 2.748 uA at tt with the earlier controller and its cells extracted, and 1.257 uA on the Yosys netlist of the kit's bare cell netlists. The delays below were read from the waveforms of the first controller's runs of this bench, on the kit's bare netlists, and were not read again since CMPCK moved to the nor2b_2.
 
 | Corner | CMPCK rise after CLK falls | PCK rise after CLK rises |
 |---|---|---|
@@ -116,7 +118,7 @@ The retention current is that of the first controller to within 1 nA, since the 
 
 ## Retention current
 
-The plan gives about 1.2 uA for the prescaler, synchroniser, clock gate and clock input together (vbbgen architecture, Budgets). We measure 1.26 uA at tt without the clock input, which is about 5 % over. The split below was measured with a separate supply on each cell.
+The plan gives about 1.2 uA for the prescaler, synchroniser, clock gate and clock input together (vbbgen architecture, Budgets). With the cells extracted the controller takes 2.04 uA at tt, and Controller switching current with its cells extracted splits it cell by cell. The rest of this section is from the first controller, simulated from the kit's bare cell netlists, where we measured 1.26 uA at tt without the clock input. The split below was measured with a separate supply on each cell.
 
 | Part | Current at tt |
 |---|---|
