@@ -108,9 +108,13 @@ datasheet-plots:
 test: rtl-test routed
 	python3 -m pytest -q tests
 
+# Five simulations at once: on the 8-core CI machine eight single-threaded ngspice runs took 1.4
+# times the CPU time of four, which would take CI over its CPU budget.
+SIGNOFF_JOBS ?= 5
+
 signoff: all
-	signoff run signoff/vbb_core.toml
-	signoff run signoff/vbbgen.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/vbb_core.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/vbbgen.toml
 
 check: test signoff stress-report
 	@echo "== signoff/pending"

@@ -39,24 +39,24 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 
 ## Results
 
-The datasheet, doc/datasheet.md, holds the full results table with every row at every corner and its view, the ratings and the runs behind them, the areas and the curves. The figures here and there come from one CI run (`.ci/run` on a clean clone with ../shared beside it) of this revision's circuits, benches and configurations, at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, high R and C) and ff_hot (1.3 V, 70 C, low R and C). All five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller as its routed netlist of kit cells. signoff labels the transistor rows "met on the schematic" because the kit cells of the controller and of the benches' drivers have no layout of their own here.
+The datasheet, doc/datasheet.md, holds the full results table with every row at every corner and its view, the ratings and the runs behind them, the areas and the curves. The figures here and there come from one CI run (`.ci/run` on a clean clone with ../shared beside it) of this revision's circuits, benches and configurations, at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, high R and C) and ff_hot (1.3 V, 70 C, low R and C). All five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller as its routed netlist of kit cells. Every kit cell, in the controller and in the benches' drivers, is simulated from the kit's own layout, extracted the same way, because the kit's SPICE netlists carry no junction areas and no inner wiring (tests/test_kit_cells.py checks that none is left out).
 
-`signoff run signoff/vbb_core.toml` ended in SIGNOFF PASS (DRC, LVS and extraction of the five cells, their six rows and the missing deep n-well fault). `signoff run signoff/vbbgen.toml` ended in SIGNOFF PASS: 26 of its 26 rows met at every corner, and its three faults caught. signoff/pending is empty.
+`signoff run signoff/vbb_core.toml` ended in SIGNOFF PASS (DRC, LVS and extraction of the five cells, their six rows and the missing deep n-well fault). `signoff run signoff/vbbgen.toml` ended in SIGNOFF PASS: 27 of its 27 rows met at every corner, and its three faults caught. signoff/pending is empty.
 
 | Row | Limit | Worst (corner) |
 |---|---|---|
-| Pump-down to -0.70 V within 50 mV (us) | at most 4 | 1.66 (ss_cold) |
-| Mean level, fast mode, 20 uA, with mismatch (V) | -0.75 to -0.65 | -0.681 (tt, sample 9) |
-| Ripple, fast mode, 20 uA (mV) | at most 80 | 57 (ff_hot) |
-| Efficiency, 35 kOhm (%) | at least 35 | 35.3 (ff_hot) |
-| Mean level, retention, 5 nA, with mismatch (V) | -0.75 to -0.65 | -0.715 (tt, sample 8) |
-| Retention supply current (uA) | at most 3 | 1.77 (tt) |
-| Start-up from a 2 us ramp (us) | at most 6 | 4.73 (ss_cold, fast mode) |
+| Pump-down to -0.70 V within 50 mV (us) | at most 4 | 1.65 (ss_cold) |
+| Mean level, fast mode, 20 uA, with mismatch (V) | -0.75 to -0.65 | -0.682 (tt, sample 6) |
+| Ripple, fast mode, 20 uA (mV) | at most 80 | 52 (ff_hot) |
+| Efficiency, 35 kOhm (%) | at least 35 | 36.1 (ff_hot) |
+| Mean level, retention, 5 nA, with mismatch (V) | -0.75 to -0.65 | -0.715 (tt, sample 1) |
+| Retention supply current (uA) | at most 3 | 2.34 (tt) |
+| Start-up from a 2 us ramp (us) | at most 6 | 4.68 (ss_cold, fast mode) |
 | Largest voltage on a 1.8 V device (V) | at most 1.95 | 1.62 (pump-down, ss_cold) |
-| Whole sequence, worst level error (mV) | at most 50 | 14.6 (ss_cold) |
-| Pump-down, model against transistors (%) | at most 15 | 2.8 (tt) |
+| Whole sequence, worst level error (mV) | at most 50 | 15.2 (ss_cold) |
+| Pump-down, model against transistors (%) | at most 15 | 2.7 (tt) |
 
-The efficiency at ff_hot has 0.3 points to spare in this run and 0.1 points in its 0.1 ns reference run (doc/notes/convergence.md, State D); it is the row with least room.
+The efficiency at ff_hot has 1.1 points to spare in this run and 0.9 points in its 0.1 ns reference run, and the retention current 0.66 uA at tt, 0.67 uA in its reference (doc/notes/convergence.md, Kit cells extracted). With the controller's kit cells extracted, both rows first failed (3.15 uA and 34.1 %); the controller's synchroniser, comparator clock and gates on DEC were reworked and the comparator's logic rows redrawn to meet them (doc/notes/ctrl-switching.md).
 
 The CI run (of revision c4e4654, which differs from this one in documents only) took 28.6 minutes of wall time on 8 cores and 176.0 CPU-minutes (`time .ci/run`: 174.7 min user, 1.4 min system), and ended with exit 0 and SIGNOFF PASS for both configurations. Its top-level decks took, in CPU-seconds summed over their runs (each ngspice run single-threaded, read from the run folders' times): retention 3366 (13 runs), function 1863 (3), startup 1502 (12), fast 1435 (13), pumpdown 296 (3), unregulated 107 (1). The model bench's ngspice decks took 1028 CPU-seconds over the three corners (137 to 140 s of wall time a corner, up to three decks at once), the three faults 217 s of wall time and the spec rows of vbb_core 56 s. Two earlier CI runs of this work did not hold: the run of revision 77afb4c (197.2 CPU-minutes) failed retention_pump_periods at every corner, because the retention deck still started the well 11 mV above the moved switching point (doc/notes/function-retention-phase.md), and the run of revision 66f97de met every row but took 212.0 CPU-minutes, over the 200 that CI may use; the pump-down and start-up decks then moved from reltol=1e-4 to 3e-4 after a comparison with their 0.1 ns references (startup 2615 to 1502 CPU-seconds, pumpdown 445 to 296). The CI run behind revision 54e2985 took 191.8 CPU-minutes and left two rows at ff_hot open (doc/notes/ff-hot-overshoot.md), and the one before the comparator, divider and clock driver were drawn 226 CPU-minutes. doc/notes/convergence.md compares every top-level deck with its 0.1 ns reference and gives the CPU cost of each setting.
 
@@ -155,6 +155,7 @@ Run the tests and the sign-off, then print the pending list:
 |---|---|---|
 | CLK | port CLK | 50 ns |
 | ready_clk | output of the CLK or READY gate | CLK, combinational |
+| sync_clk | not defined: CLK propagates through the synchroniser's AND gate | CLK |
 | count_clk | output of the prescaler clock gate | CLK, combinational, inverted |
 | PCK | port PCK | CLK, combinational |
 | CMPCK | port CMPCK | CLK, combinational, inverted |
@@ -165,10 +166,10 @@ Results of the bench `flow` in the CI run of this revision:
 | Figure | Limit | slow | fast | Worst |
 |---|---|---|---|---|
 | Routing violations (detailed-route DRC and antenna nets) | at most 0 | | | 0 (0 + 0) |
-| Setup slack (ns) | at least 0 | 6.360 | 9.661 | 6.360 |
-| Hold slack (ns) | at least 0 | 1.721 | 0.156 | 0.156 |
+| Setup slack (ns) | at least 0 | 6.519 | 9.684 | 6.519 |
+| Hold slack (ns) | at least 0 | 1.626 | 0.140 | 0.140 |
 
-In the timing report of an earlier revision the worst setup path was the pump latch's output into the PCK gate, which the latch reaches by borrowing after DEC arrives 15 ns after the falling CLK edge, and the worst hold path mode_meta to mode_fast at the fast corner. We did not reread the paths for this revision. The flow builds no clock tree: the block has 16 clock sinks within about 40 um, and a tree of clkbuf_1 drew 1.34 uA in retention (doc/notes/flow-clock-tree.md). One run took 75 to 79 s of wall time.
+In the timing reports of this revision the worst setup path is the pump latch's output into the PCK gate, which the latch reaches by borrowing after DEC arrives 15 ns after the falling CLK edge, and the worst hold path is each ripple stage's own feedback at the fast corner (count[3] through its inverter, 0.140 ns). The synchroniser's clock request is a loop of two NOR gates, which Yosys reports as a combinational loop and OpenSTA breaks. The flow builds no clock tree: the block has 16 clock sinks within about 40 um, and a tree of clkbuf_1 drew 1.34 uA in retention (doc/notes/flow-clock-tree.md). One run took 75 to 79 s of wall time.
 
 Notes on the constraints:
 
@@ -177,4 +178,4 @@ Notes on the constraints:
 - Neither the slow nor the fast view is at the generator's 1.1 to 1.3 V supply. The kit characterises nothing below 1.28 V.
 - The flow's own DRC and LVS were not run. Its routing report and antenna check are the only physical checks here.
 
-The design notes Comparator clock gate marked dont_touch stops the clock tree, Port buffers rename the clock gate enables, Clock gate enables and the borrowing pump latch, and Removal checks on the prescaler reset describe the traps met on the way.
+The design notes Comparator clock gate marked dont_touch stops the clock tree, Port buffers rename the clock gate enables, Clock gate enables and the borrowing pump latch, Removal checks on the prescaler reset and Controller switching current with its cells extracted describe the traps met on the way. The clock gates, the synchroniser's clock request, the comparator clock gate and the three gates on DEC are kit cells instantiated in the RTL and kept by a dont_touch, because the flow's synthesis script otherwise chose gates that switch with CLK in every mode.

@@ -107,6 +107,37 @@ reltol=3e-4 agrees with each reference within 2.1 mV and 0.6 %, and names the sa
 
 The fast deck agrees at both corners, but its efficiency at ff_hot lies 0.10 points above the 35 % limit in the reference and 0.30 points in the deck. Runs of the same ff_hot deck with a 5 ns maximum step read 35.50 % (default reltol) and 34.89 % (reltol=3e-4), so the setting of that row was left as it was and its figure has no room for a change of step.
 
+## Kit cells extracted
+
+Since every kit cell of the controller and of the benches' drivers is simulated from the kit's layout, extracted (Controller switching current with its cells extracted), the decks behind the rows that this moved were compared with a reference once more, on the controller with its switching cut and the comparator with its logic rows redrawn (revision 30c5eec). Each deck ran as `signoff sim signoff/vbbgen.toml BENCH --corner C --samples 0`, and its reference as `tools/reference.sh` on that run folder (0.1 ns step, the deck's reltol kept).
+
+| Deck | Corner | Figure | Reference | Deck | Difference |
+|---|---|---|---|---|---|
+| fast | ff_hot | efficiency_pct | 35.926 | 36.139 | 0.6 % |
+| | | vbb_mean_v | -0.6951 | -0.6970 | 1.9 mV |
+| | | vbb_ripple_mv | 52.4 | 52.2 | 0.2 mV |
+| retention | tt | idd_avg_ua | 2.3310 | 2.3424 | 0.5 % |
+| | | vbb_mean_v | -0.7018 | -0.7005 | 1.3 mV |
+| startup, startmode 0 | ss_cold | t_ready_us | 3.8308 | 3.8311 | 0.01 % |
+| | | vbb_ready_v | -0.6795 | -0.6792 | 0.3 mV |
+| | | vmax_thin_v | 1.3025 (x20) | 1.4134 (xctrl.x24) | 111 mV, see below |
+| function | tt | ret_idd_worst_ua | 2.3285 | 2.3436 | 0.6 % |
+| | | level_error_mv | 10.45 | 12.75 | 2.3 mV |
+| | | vbb_at_ready (V) | -0.7278 | -0.7298 | 2.0 mV |
+| | | droop_mv | 24.3 | 29.8 | 5.5 mV |
+
+Every figure but one agrees within 1 % or 10 mV, and the retention pump counts agree (1 in each window). The exception is the stress maximum of the start-up in retention at ss_cold (run folder of the CI run of revision ba58833). There the deck's largest voltage lies between the inputs of the controller's pump latch gate, where decide overshoots the 1.1 V supply by 0.31 V for one step of about 1.4 ns during a runt of the ripple prescaler's decode. The reference has no such overshoot and reads its maximum on the pump's x20, as the deck does in every other start-up run. The deck's figure is 0.11 V high there, on the safe side of the row, whose worst figure (1.59 V at ff_hot) agreed with its reference in State D. The references took 552 s (fast), 2391 s (retention), 3607 s (function) and 420 s (start-up) of wall time, with up to ten other simulations on the machine. The efficiency at ff_hot has 0.93 points over its limit in the reference.
+
+The extracted kit cells cost CPU time. The retention deck at tt took 238 s of user time as run, and 210 s with the same controller from the kit's bare cell netlists (copies of one run folder, ngspice alone on the machine, `/usr/bin/time`).
+
+The CI machine's eight cores do not run eight simulations at full speed. Copies of the fast deck's run folder at tt (revision ba58833), started together and timed with `/usr/bin/time`, took these user seconds each:
+
+| Runs at once | 1 | 4 | 5 | 6 | 8 |
+|---|---|---|---|---|---|
+| user s of each run | 79 and 109 | 105 to 109 | 115 to 125 | 125 to 127 | 149 to 153 |
+
+The single runs came before and after the others and show how much the machine's speed itself drifts. The CI run of revision ba58833, with `signoff run` on all eight cores, took 217.3 CPU-minutes, so `make signoff` now runs five simulations at once (SIGNOFF_JOBS).
+
 ## Cost
 
 CPU seconds of one run at tt on state C, with other simulations on the machine:

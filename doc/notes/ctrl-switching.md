@@ -46,11 +46,15 @@ The comparator's logic rows were redrawn in the same revision for less decision 
 
 ## Runs
 
-The controller as fixed, with the redrawn comparator:
+The controller as fixed, with the redrawn comparator. The "before" column is revision c23efe2 (the runs named under Failure), the "after" column the CI run of revision ba58833 (`.ci/run` on a clean clone), whose figures the hand runs of the same decks on revision 30c5eec gave to the last digit.
 
-| Row | Before | After | Run |
-|---|---|---|---|
-| retention_current, tt (uA) | 3.146 | 2.342 | `signoff sim signoff/vbbgen.toml retention --corner tt --samples 0` |
-| efficiency (%), tt / ss_cold / ff_hot | 37.48 / 36.74 / 34.14 | 39.27 / 38.74 / 36.14 | `signoff sim -j 3 signoff/vbbgen.toml fast --corner tt,ss_cold,ff_hot --samples 0` |
+| Row | Before | After |
+|---|---|---|
+| retention_current, tt (uA) | 3.146 | 2.342 |
+| function_retention_current, tt (uA) | 3.146 | 2.344 |
+| efficiency (%), tt / ss_cold / ff_hot | 37.48 / 36.74 / 34.14 | 39.27 / 38.74 / 36.14 |
+| model_retention_current, tt (uA) | 3.05 | 2.31 |
+
+The 0.1 ns reference runs of the retention, function and fast decks agree with these within 0.6 % (Convergence of the top-level decks, section Kit cells extracted): 2.331 uA, 2.328 uA and 35.93 % at ff_hot.
 
 The Icarus testbench of `make rtl-test` now also counts edges on the synchroniser and READY clocks in steady retention and in steady fast mode, and fails on any. With the synchroniser clocked by CLK directly it reported 160 and 96 edges in two retention stretches and 38 in fast mode.
