@@ -58,7 +58,7 @@ The datasheet, doc/datasheet.md, holds the full results table with every row at 
 
 The efficiency at ff_hot has 1.1 points to spare in this run and 0.9 points in its 0.1 ns reference run, and the retention current 0.66 uA at tt, 0.67 uA in its reference (doc/notes/convergence.md, Kit cells extracted). With the controller's kit cells extracted, both rows first failed (3.15 uA and 34.1 %); the controller's synchroniser, comparator clock and gates on DEC were reworked and the comparator's logic rows redrawn to meet them (doc/notes/ctrl-switching.md).
 
-The CI run (of revision c4e4654, which differs from this one in documents only) took 28.6 minutes of wall time on 8 cores and 176.0 CPU-minutes (`time .ci/run`: 174.7 min user, 1.4 min system), and ended with exit 0 and SIGNOFF PASS for both configurations. Its top-level decks took, in CPU-seconds summed over their runs (each ngspice run single-threaded, read from the run folders' times): retention 3366 (13 runs), function 1863 (3), startup 1502 (12), fast 1435 (13), pumpdown 296 (3), unregulated 107 (1). The model bench's ngspice decks took 1028 CPU-seconds over the three corners (137 to 140 s of wall time a corner, up to three decks at once), the three faults 217 s of wall time and the spec rows of vbb_core 56 s. Two earlier CI runs of this work did not hold: the run of revision 77afb4c (197.2 CPU-minutes) failed retention_pump_periods at every corner, because the retention deck still started the well 11 mV above the moved switching point (doc/notes/function-retention-phase.md), and the run of revision 66f97de met every row but took 212.0 CPU-minutes, over the 200 that CI may use; the pump-down and start-up decks then moved from reltol=1e-4 to 3e-4 after a comparison with their 0.1 ns references (startup 2615 to 1502 CPU-seconds, pumpdown 445 to 296). The CI run behind revision 54e2985 took 191.8 CPU-minutes and left two rows at ff_hot open (doc/notes/ff-hot-overshoot.md), and the one before the comparator, divider and clock driver were drawn 226 CPU-minutes. doc/notes/convergence.md compares every top-level deck with its 0.1 ns reference and gives the CPU cost of each setting.
+The CI run (of revision 87d8214, which differs from this one in documents only) took 30.8 minutes of wall time on 8 cores and 141.3 CPU-minutes (`time .ci/run`: 140.6 min user, 0.6 min system), and ended with exit 0 and SIGNOFF PASS for both configurations. Its top-level decks took, in seconds of wall time summed over their runs (each ngspice run single-threaded, five at once, read from the run folders' times): retention 2934 (13 runs), function 1320 (3), fast 1268 (13), startup 1131 (12), pumpdown 230 (3), unregulated 71 (1). The model bench took 202 s of wall time over its three corners (up to three decks at once) and the three faults 212 s. Two earlier CI runs of the same circuits did not hold: the run of revision 30c5eec failed the prescaler_15 fault, whose patch no longer applied to the reworked controller, and took 246.6 CPU-minutes with three 0.1 ns reference runs beside it on the machine, and the run of revision ba58833 met every row and caught every fault but took 217.3 CPU-minutes with eight simulations at once, over the 200 that CI may use. The CI run of revision c4e4654, before the kit cells were extracted, took 176.0 CPU-minutes. doc/notes/convergence.md compares every top-level deck with its 0.1 ns reference and gives the CPU cost of each setting.
 
 ## Real-number model
 
@@ -130,7 +130,7 @@ Run the tests and the sign-off, then print the pending list:
 
     make check
 
-`make check` runs the Icarus testbench of the controller on the RTL and on the mapped gates, the pytest tests of the measurement scripts in tools/, `signoff run signoff/vbb_core.toml` (DRC, LVS and extraction of the five drawn cells, and a block bench with a row of its own for each) and `signoff run signoff/vbbgen.toml` (every row of the specification, with the drawn cells extracted and the routed controller), and then prints the device, terminal pair and time of each stress maximum (`make stress-report`). One bench at one corner runs with `signoff sim signoff/vbbgen.toml BENCH --corner tt --samples 0`, and on the schematic with `--schematic`. `make layout-png` renders the drawn cells into doc/img/ (KLayout's Python module). Outside CI, `make sweeps` runs the unregulated supply sweep at each corner into build/sweeps, and `make datasheet-plots` draws the datasheet's curves from the last sign-off run and the sweeps (matplotlib, from requirements-doc.txt). `make logic`, `make flow` and `make model-params` run the logic bench, the controller's flow and the model bench at tt by hand.
+`make check` runs the Icarus testbench of the controller on the RTL and on the mapped gates, the pytest tests of the measurement scripts in tools/, `signoff run signoff/vbb_core.toml` (DRC, LVS and extraction of the five drawn cells, and a block bench with a row of its own for each) and `signoff run signoff/vbbgen.toml` (every row of the specification, with the drawn cells extracted and the routed controller), and then prints the device, terminal pair and time of each stress maximum (`make stress-report`). Both sign-off runs take `-j $(SIGNOFF_JOBS)`, five simulations at once unless set otherwise, because eight at once on the CI machine cost 1.4 times the CPU time of four each (doc/notes/convergence.md, Kit cells extracted). One bench at one corner runs with `signoff sim signoff/vbbgen.toml BENCH --corner tt --samples 0`, and on the schematic with `--schematic`. `make layout-png` renders the drawn cells into doc/img/ (KLayout's Python module). Outside CI, `make sweeps` runs the unregulated supply sweep at each corner into build/sweeps, and `make datasheet-plots` draws the datasheet's curves from the last sign-off run and the sweeps (matplotlib, from requirements-doc.txt). `make logic`, `make flow` and `make model-params` run the logic bench, the controller's flow and the model bench at tt by hand.
 
 ## Layout of the project
 
@@ -169,7 +169,7 @@ Results of the bench `flow` in the CI run of this revision:
 | Setup slack (ns) | at least 0 | 6.519 | 9.684 | 6.519 |
 | Hold slack (ns) | at least 0 | 1.626 | 0.140 | 0.140 |
 
-In the timing reports of this revision the worst setup path is the pump latch's output into the PCK gate, which the latch reaches by borrowing after DEC arrives 15 ns after the falling CLK edge, and the worst hold path is each ripple stage's own feedback at the fast corner (count[3] through its inverter, 0.140 ns). The synchroniser's clock request is a loop of two NOR gates, which Yosys reports as a combinational loop and OpenSTA breaks. The flow builds no clock tree: the block has 16 clock sinks within about 40 um, and a tree of clkbuf_1 drew 1.34 uA in retention (doc/notes/flow-clock-tree.md). One run took 75 to 79 s of wall time.
+In the timing reports of this revision the worst setup path is the pump latch's output into the PCK gate, which the latch reaches by borrowing after DEC arrives 15 ns after the falling CLK edge, and the worst hold path is each ripple stage's own feedback at the fast corner (count[3] through its inverter, 0.140 ns). The synchroniser's clock request is a loop of two NOR gates, which Yosys reports as a combinational loop and OpenSTA breaks. The flow builds no clock tree: the block has 16 clock sinks within about 40 um, and a tree of clkbuf_1 drew 1.34 uA in retention (doc/notes/flow-clock-tree.md). One run took 52 s of wall time in the CI run of revision 87d8214.
 
 Notes on the constraints:
 

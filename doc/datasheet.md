@@ -1,6 +1,6 @@
 # vbbgen datasheet
 
-vbbgen holds the isolated p-well of a gain-cell eDRAM's write transistors at -0.70 V, so that their threshold rises and a stored level lasts longer between refreshes. It runs from a 1.1 to 1.3 V supply over 0 to 70 C in SKY130, with a 20 MHz clock and a 0.60 V reference. In fast mode it pumps the well down after wake-up and carries a 20 uA load. In retention mode it decides one clock period in 16 and holds the level on 2.34 uA of supply current at tt (transistors, core and kit cells extracted); the model reads 2.06 (ss_cold) to 2.75 uA (ff_hot) over the three corners (CI run of revision ba58833).
+vbbgen holds the isolated p-well of a gain-cell eDRAM's write transistors at -0.70 V, so that their threshold rises and a stored level lasts longer between refreshes. It runs from a 1.1 to 1.3 V supply over 0 to 70 C in SKY130, with a 20 MHz clock and a 0.60 V reference. In fast mode it pumps the well down after wake-up and carries a 20 uA load. In retention mode it decides one clock period in 16 and holds the level on 2.34 uA of supply current at tt (transistors, core and kit cells extracted); the model reads 2.06 (ss_cold) to 2.75 uA (ff_hot) over the three corners (CI run of revision 87d8214).
 
 The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing from -VDD to +VDD and its discharge PMOS gates from -VDD to 0, driven by an enhanced pumping clock generator (ECG), after "A Negative Charge Pump Using Enhanced Pumping Clock for Low-Voltage DRAM", section 3. A StrongARM comparator with a PMOS input pair at 0 V common mode watches the midpoint of a resistive divider from VREF to VBB, and the controller skips every pump period in which the well is deep enough. The level is set by the divider ratio and VREF, and it is not trimmed.
 
@@ -52,7 +52,7 @@ Every result below holds at three corners: tt (1.2 V, 27 C, typical resistors an
 
 ### Load ratings
 
-The pump is weakest at ss_cold, so the load ratings are set there. Each run is `signoff sim signoff/vbbgen.toml BENCH --corner ss_cold --samples 0 --at iload=I` on revision ba58833, the revision of the CI run below, all five analog cells and every kit cell extracted and the controller routed. The decks run at the settings that doc/notes/convergence.md found to agree with their references.
+The pump is weakest at ss_cold, so the load ratings are set there. Each run is `signoff sim signoff/vbbgen.toml BENCH --corner ss_cold --samples 0 --at iload=I` on revision ba58833, whose circuits are those of the CI run below, all five analog cells and every kit cell extracted and the controller routed. The decks run at the settings that doc/notes/convergence.md found to agree with their references.
 
 | Mode | Load | Mean VBB (V) | Pumped share | Supply current (uA) |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ READY rises once after each reset, at the first decision that finds VBB at the l
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone with ../shared beside it, which calls `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of revision c4e4654, which differs from this one in documents only. In the transistor rows all five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller from its routed netlist, whose kit cells, like the benches' drivers, are simulated from the kit's own layouts, extracted the same way. The model rows come from the real-number model fitted at the same corner (doc/notes/model.md). The mismatch rows use 10 fixed-seed samples at tt. The decks' solver settings agree with 0.1 ns reference runs (doc/notes/convergence.md).
+Every figure below comes from one CI run (`.ci/run` on a clean clone with ../shared beside it, which calls `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of revision 87d8214, which differs from this one in documents only. In the transistor rows all five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller from its routed netlist, whose kit cells, like the benches' drivers, are simulated from the kit's own layouts, extracted the same way. The model rows come from the real-number model fitted at the same corner (doc/notes/model.md). The mismatch rows use 10 fixed-seed samples at tt. The decks' solver settings agree with 0.1 ns reference runs (doc/notes/convergence.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -120,7 +120,7 @@ Rows of the drawn cells, each on a bench that holds its block alone (signoff/vbb
 | Clock driver dead time at ss_cold into the drawn ECG and pump (ns) | at least 3.5, the ECG pull-down's fall | 6.34 |
 | Dead time less the ECG pull-down's fall (ns) | at least 0 | 0.55 (ff_hot) to 3.02 |
 
-Four planted faults were caught in the same run: the pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate), thin-oxide transfer NMOS in schematic and layout (the pump-down stress row reads 1.86 to 2.28 V), the divider's 7 and 8 units exchanged in schematic and layout (the model's retention level reads -0.547 to -0.535 V), and a prescaler that divides by 15 (the logic bench counts 3185 failures).
+Four planted faults were caught in the same run: the pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate), thin-oxide transfer NMOS in schematic and layout (the pump-down stress row reads 1.86 to 2.28 V), the divider's 7 and 8 units exchanged in schematic and layout (the model's retention level reads -0.547 to -0.535 V), and a prescaler that divides by 15 (the logic bench counts 3040 failures).
 
 ## Area
 
@@ -154,9 +154,9 @@ The clock driver: three slabs of shared-diffusion rows, outputs at the bottom ed
 
 ## Curves
 
-`make datasheet-plots` draws these from the spec folder of a sign-off run (build/signoff/vbbgen/spec: the pump-down, start-up and retention waveforms, the model bench's output and values.csv) and from the output of `make sweeps`, with tools/datasheet_plots.py. The first four come from the CI run of this revision, all five analog cells extracted. The unregulated sweep comes from an earlier revision, as its caption says.
+`make datasheet-plots` draws these from the spec folder of a sign-off run (build/signoff/vbbgen/spec: the pump-down, start-up and retention waveforms, the model bench's output and values.csv) and from the output of `make sweeps`, with tools/datasheet_plots.py. The first four come from the CI run of revision 87d8214, all five analog cells and every kit cell extracted. The unregulated sweep comes from an earlier revision, as its caption says.
 
-Pump-down from 0 V in fast mode, transistors (core extracted) and the model fitted at the same corner. The grey band is the -0.75 to -0.65 V window. Every corner's pump-down stays inside it, with its lowest VBB between -0.709 V (ss_cold) and -0.730 V (tt):
+Pump-down from 0 V in fast mode, transistors (core extracted) and the model fitted at the same corner. The grey band is the -0.75 to -0.65 V window. Every corner's pump-down stays inside it, with its lowest VBB between -0.699 V (ss_cold) and -0.730 V (tt):
 
 ![pump-down](img/pumpdown.png)
 
@@ -208,4 +208,4 @@ The VBB row takes 13/6 from VMID, the divider of that revision; the divider of 7
 - The efficiency at ff_hot lies 1.1 points above its 35 % limit in the CI run and 0.9 points in the 0.1 ns reference run of the same deck (doc/notes/convergence.md, Kit cells extracted). The controller's kit cells, simulated from their extracted layout, cost about 1.2 points there before the controller's switching was cut (doc/notes/ctrl-switching.md).
 - The drawn comparator and clock driver cost about 3 points of fast-mode efficiency each against their schematics, from the wiring of nets that switch every period (doc/notes/cmp-layout.md, doc/notes/clkdrv-layout.md). The comparator's logic rows have since been redrawn, which cut its decision energy by 17 % (doc/notes/cmp-layout-energy.md).
 - Magic counts the metal over metal inside a MIM as wiring, so the extracted pump carries about 3 % more capacitance on its plates than it has, and reads that much more current.
-- The kit gives no Liberty view below 1.28 V, so the controller's timing is signed off at 1.28 V (slow) and 1.95 V (fast). At 1.1 V it is covered by the transistor-level benches at ss_cold, not by static timing.
+- The kit gives no Liberty view below 1.28 V, so the controller's timing is signed off at 1.28 V (slow) and 1.95 V (fast), and at 1.1 V it is not signed off. At ss_cold in retention the prescaler's count settles about 11 ns after CLK falls, so CMPCK rises late and is 15.9 ns wide, one pulse a frame (start-up run at ss_cold in retention of the CI run, CMPCK read from its waveform).

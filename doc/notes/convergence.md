@@ -152,18 +152,18 @@ CPU seconds of one run at tt on state C, with other simulations on the machine:
 
 A 5 ns maximum step at reltol=1e-4 costs less than a 0.5 ns step, because in the quiet parts of a period the step grows. The note on the transient step (doc/notes/transient-step.md) had found the 5 ns step wrong only at the default reltol. reltol=1e-4 with 5 ns cost 188 s in the fast deck, where the pump runs nearly every period, against 105 s at the old settings with the same figures, so fast, function and unregulated keep the default reltol. A 20 ns maximum step (retention, B) cost the same as 5 ns. The fast deck has since been cut from 6 to 5 us (its window now ends at a burst between 4 and 5 us), with the same settings. unregulated_start, which `make sweeps` runs and no row uses, shares the unregulated deck's settings and was not compared.
 
-CPU seconds of each top-level bench in three CI runs (`.ci/run` on a clean clone, summed over each bench's run folders, every ngspice run single-threaded):
+Seconds of each top-level bench in five CI runs (`.ci/run` on a clean clone, summed over each bench's run folders, every ngspice run single-threaded):
 
-| Bench (runs) | 54e2985, 191.8 CPU-min | 66f97de, 212.0 CPU-min | c4e4654, 176.0 CPU-min |
-|---|---|---|---|
-| retention (13) | 3432 | 3762 | 3366 |
-| function (3) | 1726 (26 us) | 2159 (34 us) | 1863 |
-| startup (12) | 2347 | 2615 | 1502 (3e-4) |
-| fast (13) | 1308 | 1420 | 1435 |
-| pumpdown (3) | 433 | 445 | 296 (3e-4) |
-| unregulated (1) | 103 | 113 | 107 |
+| Bench (runs) | 54e2985, 191.8 CPU-min | 66f97de, 212.0 CPU-min | c4e4654, 176.0 CPU-min | ba58833, 217.3 CPU-min | 87d8214, 141.3 CPU-min |
+|---|---|---|---|---|---|
+| retention (13) | 3432 | 3762 | 3366 | 4709 | 2934 |
+| function (3) | 1726 (26 us) | 2159 (34 us) | 1863 | 2001 | 1320 |
+| startup (12) | 2347 | 2615 | 1502 (3e-4) | 1943 | 1131 |
+| fast (13) | 1308 | 1420 | 1435 | 2129 | 1268 |
+| pumpdown (3) | 433 | 445 | 296 (3e-4) | 411 | 230 |
+| unregulated (1) | 103 | 113 | 107 | 143 | 71 |
 
-54e2985 (its run was of commit 27aa70d, which differs from it in documents only and is not in this history) had the divider of 6 and 7 units and the function deck of 26 us; 66f97de the divider of 7 and 8 units, the 34 us function deck and pump-down and start-up at reltol=1e-4; c4e4654 differs from 66f97de only in pump-down and start-up at reltol=3e-4. The same deck costs a few percent more or less from one run to the next with the load of the machine.
+54e2985 (its run was of commit 27aa70d, which differs from it in documents only and is not in this history) had the divider of 6 and 7 units and the function deck of 26 us; 66f97de the divider of 7 and 8 units, the 34 us function deck and pump-down and start-up at reltol=1e-4; c4e4654 differs from 66f97de only in pump-down and start-up at reltol=3e-4. ba58833 and 87d8214 simulate every kit cell from its extracted layout and hold the reworked controller and comparator; ba58833 ran eight simulations at once and 87d8214 five, and every column sums the wall seconds of the runs, which eight at once stretch well beyond their CPU time. The same deck costs a few percent more or less from one run to the next with the load of the machine.
 
 ## Runs
 

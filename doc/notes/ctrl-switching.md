@@ -46,7 +46,7 @@ The comparator's logic rows were redrawn in the same revision for less decision 
 
 ## Runs
 
-The controller as fixed, with the redrawn comparator. The "before" column is revision c23efe2 (the runs named under Failure), the "after" column the CI run of revision ba58833 (`.ci/run` on a clean clone), whose figures the hand runs of the same decks on revision 30c5eec gave to the last digit.
+The controller as fixed, with the redrawn comparator. The "before" column is revision c23efe2 (the runs named under Failure), the "after" column the CI run of revision 87d8214 (`.ci/run` on a clean clone), whose figures the hand runs of the same decks on revision 30c5eec gave to the last digit.
 
 | Row | Before | After |
 |---|---|---|
