@@ -73,19 +73,19 @@ Every figure below comes from one CI run (`.ci/run` on a clean clone with ../sha
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Pump-down to -0.70 V within 50 mV, fast mode, 50 pF (us) | at most 4 | 0.78 | 1.65 | 0.66 | transistors, core extracted |
-| Largest voltage on a 1.8 V device, pump-down (V) | at most 1.95 | 1.62 | 1.62 | 1.59 | transistors, core extracted |
-| Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.688 | -0.685 | -0.697 | transistors, core extracted |
-| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.702 to -0.682 | | | transistors, core extracted |
-| Ripple, fast mode, 20 uA (mV peak to peak) | at most 80 | 42 | 13 | 52 | transistors, core extracted |
-| Efficiency, 35 kOhm (%) | at least 35 | 39.3 | 38.7 | 36.1 | transistors, core extracted |
-| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.700 | -0.703 | -0.706 | transistors, core extracted |
-| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.715 to -0.692 | | | transistors, core extracted |
-| Retention supply current, 16 us (uA) | at most 3 | 2.34 | | | transistors, core extracted |
-| Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 3.02 / 2.87 | 4.68 / 3.83 | 2.87 / 2.77 | transistors, core extracted |
-| Largest voltage on a 1.8 V device, start-up, fast / retention (V) | at most 1.95 | 1.46 / 1.46 | 1.30 / 1.41 | 1.59 / 1.59 | transistors, core extracted |
-| Whole sequence, worst level error (mV) | at most 50 | 12.8 | 15.2 | 5.1 | transistors, core extracted |
-| Unregulated \|VBB\|/VDD at 1.1 V, 1 uA (%), stretch | at least 90 | | 95.4 | | transistors, core extracted |
+| Pump-down to -0.70 V within 50 mV, fast mode, 50 pF (us) | at most 4 | 0.78 | 1.65 | 0.66 | transistors, core and kit cells extracted |
+| Largest voltage on a 1.8 V device, pump-down (V) | at most 1.95 | 1.62 | 1.62 | 1.59 | transistors, core and kit cells extracted |
+| Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.688 | -0.685 | -0.697 | transistors, core and kit cells extracted |
+| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.702 to -0.682 | | | transistors, core and kit cells extracted |
+| Ripple, fast mode, 20 uA (mV peak to peak) | at most 80 | 42 | 13 | 52 | transistors, core and kit cells extracted |
+| Efficiency, 35 kOhm (%) | at least 35 | 39.3 | 38.7 | 36.1 | transistors, core and kit cells extracted |
+| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.700 | -0.703 | -0.706 | transistors, core and kit cells extracted |
+| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.715 to -0.692 | | | transistors, core and kit cells extracted |
+| Retention supply current, 16 us (uA) | at most 3 | 2.34 | | | transistors, core and kit cells extracted |
+| Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 3.02 / 2.87 | 4.68 / 3.83 | 2.87 / 2.77 | transistors, core and kit cells extracted |
+| Largest voltage on a 1.8 V device, start-up, fast / retention (V) | at most 1.95 | 1.46 / 1.46 | 1.30 / 1.41 | 1.59 / 1.59 | transistors, core and kit cells extracted |
+| Whole sequence, worst level error (mV) | at most 50 | 12.8 | 15.2 | 5.1 | transistors, core and kit cells extracted |
+| Unregulated \|VBB\|/VDD at 1.1 V, 1 uA (%), stretch | at least 90 | | 95.4 | | transistors, core and kit cells extracted |
 | Pump-down, model against transistors (%) | at most 15 | 2.7 | 1.3 | 2.7 | model |
 | Retention supply current, 10 ms (uA) | at most 3 | 2.31 | | | model |
 | Mean level, retention, 10 ms (V) | -0.75 to -0.65 | -0.700 | -0.693 | -0.704 | model |
@@ -198,7 +198,7 @@ The input-referred noise below is an estimate from a .noise analysis at the star
 | noise at VMID (uV rms) | 152 | 151 | 174 |
 | noise referred to VBB (uV rms) | 330 | 326 | 376 |
 
-The VBB row takes 13/6 from VMID, the divider of that revision; the divider of 7 and 8 units gives 15/7, 1 % less. This is about a twentieth of the comparator's offset at VBB (7.1 mV sigma: 3.33 mV at VMID over the 10 samples of core_cmp_offset at tt in the CI run, times 15/7), and six sigma of it takes under 5 % of the 50 mV that the level rows allow on either side of -0.70 V.
+The VBB row takes 13/6 from VMID, the divider of that revision; the divider of 7 and 8 units gives 15/7, 1 % less. This is about a tenth of the comparator's offset at VBB (3.5 mV sigma: 1.62 mV at VMID over the 10 samples of core_cmp_offset at tt in the CI run, times 15/7), and six sigma of it takes under 5 % of the 50 mV that the level rows allow on either side of -0.70 V.
 
 ## Known limits
 

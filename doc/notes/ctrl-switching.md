@@ -11,7 +11,7 @@ The benches used to simulate the controller's sky130_fd_sc_hd cells from the kit
 | efficiency | at least 35 % | 34.14 % at ff_hot (37.48 at tt, 36.74 at ss_cold) | `signoff sim signoff/vbbgen.toml fast --corner ff_hot --samples 0` and the same at tt and ss_cold |
 | model_retention_current | at most 3 uA | 3.05 uA at tt | `signoff sim signoff/vbbgen.toml model --corner tt` |
 
-function_retention_current is the largest mean supply current over any 16 us window of the whole sequence's retention phase, after a start with every node at 0 V and the wake-up. It holds the phase's retention pump, where the retention bench starts at the level.
+function_retention_current is the largest mean supply current over any 16 us window of the whole sequence's retention phase, after a start with the well at 0 V and the wake-up. It holds the phase's retention pump, where the retention bench starts at the level.
 
 ## Cause
 
