@@ -31,7 +31,7 @@ rload vbb 0 {0.7/iload}
 
 .control
 set num_threads=1
-save v(vdd) v(vbb) v(ready) v(xdut.pck) i(vdd) i(vref)
+save v(vdd) v(vbb) v(ready) v(xdut.pck) v(xdut.cmpck) i(vdd) i(vref)
 tran 0.5n 17u 0 5n
 write retention.raw
 

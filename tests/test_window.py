@@ -5,8 +5,8 @@ import pytest
 
 from conftest import assert_fails, figures, run_tool
 from rawfile import read_raw
-from window import (WindowError, parse_number, recent_inside, settle_time, settle_time_all,
-                    window_mean, window_pp, worst_at_rise)
+from window import (WindowError, parse_number, pulses, recent_inside, settle_time, settle_time_all,
+                    shortest_pulse, window_mean, window_pp, worst_at_rise, worst_block_count)
 
 TAU_RISE = 1e-6     # 1 kOhm, 1 nF
 TAU_FALL = 0.5e-6   # 1 kOhm, 0.5 nF
@@ -285,3 +285,123 @@ def test_cli_at_rise(tmp_path):
                       "--name", "vbb_ready_v")
     assert_fails(result, "never rises")
     assert result.returncode == 1
+
+
+# PULSES
+def _clock_train(t, starts, widths, edge=0.5):
+    """A train of trapezoid pulses from 0 to 1 with the given starts and flat widths."""
+    v = np.zeros_like(t)
+    for start, width in zip(starts, widths):
+        rise = np.clip((t - start) / edge, 0, 1)
+        fall = np.clip((t - start - edge - width) / edge, 0, 1)
+        v = np.maximum(v, rise - fall)
+    return v
+
+
+def test_pulses_interpolate_both_edges():
+    # a pulse whose 0.5 crossings lie a third of a step after 10 and after 17
+    t = np.arange(30.0)
+    v = np.zeros(30)
+    v[11:17] = 1.0
+    v[10], v[17] = 0.25, 0.75
+    assert pulses(t, v, 0.5, 0, 29) == [(pytest.approx(10 + 1 / 3), pytest.approx(17 + 1 / 3))]
+    assert shortest_pulse(t, v, 0.5, 0, 29) == pytest.approx(7.0)
+
+
+def test_one_pulse_a_block_and_its_runt():
+    # one 20-long pulse in every block of 100; a runt of 2 after the third
+    t = np.arange(0, 600, 0.25)
+    starts = [25, 125, 225, 260, 325, 425]
+    widths = [20, 20, 20, 2, 20, 20]
+    v = _clock_train(t, starts, widths)
+    assert worst_block_count(t, v, 0.5, 0, 500, 100, 1) == 2
+    assert shortest_pulse(t, v, 0.5, 0, 500) == pytest.approx(2.5)
+    assert worst_block_count(t, v, 0.5, 300, 500, 100, 1) == 1
+    assert shortest_pulse(t, v, 0.5, 300, 500) == pytest.approx(20.5)
+
+
+def test_a_block_without_a_pulse_counts_zero():
+    t = np.arange(0, 400.25, 0.25)
+    v = _clock_train(t, [25, 225, 325], [20, 20, 20])
+    assert worst_block_count(t, v, 0.5, 0, 400, 100, 1) == 0
+    # one block with none and one with two: the tie goes to the larger count
+    v = _clock_train(t, [25, 225, 260, 325], [20, 20, 20, 20])
+    assert worst_block_count(t, v, 0.5, 0, 400, 100, 1) == 2
+    assert worst_block_count(t, np.zeros_like(t), 0.5, 0, 400, 100, 1) == 0
+
+
+def test_a_pulse_that_rose_before_the_window_is_not_counted():
+    t = np.arange(0, 300, 0.25)
+    v = _clock_train(t, [90, 210], [20, 20])
+    assert worst_block_count(t, v, 0.5, 100, 200, 100, 1) == 0
+    assert pulses(t, v, 0.5, 100, 200) == []
+    with pytest.raises(WindowError, match="no pulse rises"):
+        shortest_pulse(t, v, 0.5, 100, 200)
+
+
+@pytest.mark.parametrize("t0, t1, block", [(0, 250, 100), (0, 300, 0), (0, 50, 100)])
+def test_blocks_must_fill_the_window(t0, t1, block):
+    t = np.arange(0, 400.25, 0.25)
+    with pytest.raises(WindowError):
+        worst_block_count(t, _clock_train(t, [25], [20]), 0.5, t0, t1, block, 1)
+
+
+def test_truncated_pulse_fails():
+    # the last pulse rises inside the window and the run ends before it falls
+    t = np.arange(0, 232, 0.25)
+    v = _clock_train(t, [25, 125, 225], [20, 20, 20])
+    with pytest.raises(WindowError, match="has not fallen"):
+        shortest_pulse(t, v, 0.5, 0, 230)
+    with pytest.raises(WindowError, match="has not fallen"):
+        worst_block_count(t, v, 0.5, 30, 230, 100, 1)
+    with pytest.raises(WindowError, match="outside the run"):
+        shortest_pulse(t, v, 0.5, 0, 300)
+
+
+def test_rc_step_is_a_pulse_that_never_falls(rc_raw):
+    # the rising RC step crosses 0.5 at 1 us + tau ln 2 and stays up; the falling one starts high
+    raw = read_raw(rc_raw["raw"])
+    with pytest.raises(WindowError, match="has not fallen"):
+        shortest_pulse(raw.time, raw["rise"], 0.5, 0, 10e-6)
+    with pytest.raises(WindowError, match="no pulse rises"):
+        shortest_pulse(raw.time, raw["fall"], 0.5, 0, 10e-6)
+    assert pulses(raw.time, raw["rise"], 0.5, 0, 1.5e-6) == []
+    assert worst_block_count(raw.time, raw["fall"], 0.5, 0, 10e-6, 2e-6, 1) == 0
+
+
+def test_cli_pulses_and_shortest(tmp_path):
+    from conftest import write_raw
+    t = np.linspace(0, 1000e-9, 10001)
+    clock = _clock_train(t * 1e9, [25, 225, 260, 425, 625, 985], [20, 20, 2, 20, 20, 20]) * 1.1
+    path = tmp_path / "clock.raw"
+    write_raw(path, t, {"v(xdut.cmpck)": clock})
+    out = run_tool("window.py", "--raw", str(path),
+                   "--pulses", "xdut.cmpck:0:800n", "--level", "0.55", "--block", "200n", "--target", "1",
+                   "--name", "cmpck_pulses",
+                   "--shortest", "xdut.cmpck:0:800n", "--level", "0.55", "--scale", "1e9", "--name", "cmpck_min_ns",
+                   "--shortest", "xdut.cmpck:400n:800n", "--level", "0.55", "--scale", "1e9", "--name", "late_ns")
+    assert out.returncode == 0, out.stderr
+    assert figures(out.stdout) == {"cmpck_pulses": 2, "cmpck_min_ns": pytest.approx(2.5, abs=1e-6),
+                                   "late_ns": pytest.approx(20.5, abs=1e-6)}
+    result = run_tool("window.py", "--raw", str(path),
+                      "--shortest", "xdut.cmpck:800n:990n", "--level", "0.55", "--name", "cut")
+    assert_fails(result, "has not fallen")
+    assert result.returncode == 1
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--pulses", "a:0:1u", "--level", "0.5", "--block", "100n", "--name", "m"],
+    ["--pulses", "a:0:1u", "--level", "0.5", "--target", "1", "--name", "m"],
+    ["--pulses", "a:0:1u", "--block", "100n", "--target", "1", "--name", "m"],
+    ["--pulses", "a:0:1u", "--level", "0.5", "--block", "100n", "--target", "1", "--scale", "2", "--name", "m"],
+    ["--shortest", "a:0:1u", "--name", "m"],
+    ["--shortest", "a:0:1u", "--level", "0.5", "--block", "100n", "--name", "m"],
+    ["--shortest", "a:0:1u", "--level", "0.5", "--target", "1", "--name", "m"],
+    ["--mean", "a:0:1u", "--level", "0.5", "--name", "m"],
+    ["--shortest", "a:0:1u", "--level", "0.5", "--level", "0.6", "--name", "m"],
+    ["--pulses", "a:0:1u", "--shortest", "a:0:1u", "--level", "0.5", "--name", "m"],
+])
+def test_cli_pulse_usage_errors(arguments):
+    result = run_tool("window.py", "--raw", "x.raw", *arguments)
+    assert_fails(result)
+    assert result.returncode == 2

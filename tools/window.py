@@ -37,11 +37,19 @@ measurements:
         NODE2 at every crossing of LEVEL by a rising NODE, interpolated; the
         value farthest from V, times S. Fails when NODE never rises through
         LEVEL (a node that starts above LEVEL has not risen).
+  --pulses NODE:T0:T1 --level L --block B --target N --name NAME
+        pulses of NODE above L that rise inside each block of length B from
+        T0 to T1 (a whole number of blocks, each half open); the count
+        farthest from N, the larger on a tie.
+  --shortest NODE:T0:T1 --level L [--scale S] --name NAME
+        the shortest time above L of a pulse of NODE that rises inside
+        [T0, T1), interpolated, times S. Fails when no pulse rises there or
+        when one has not fallen by the end of the run.
 
 Numbers take SPICE suffixes (2u, 0.5n, 1meg). Nodes are named as in the raw
 file, with or without v(). The exit status is 1 when a figure cannot be made
 (missing or damaged raw file, missing node, a window outside the run, a node
-that never settles or never rises) and 2 for a usage error.
+that never settles or never rises, a pulse cut off by the end of the run) and 2 for a usage error.
 
 example:
   python3 tools/window.py --raw run/out.raw --settle vbb:-0.75:-0.65 --from 0.1u \\
@@ -162,6 +170,59 @@ def worst_at_rise(t, trigger, level, values, target):
     return float(found[np.argmax(np.abs(found - target))])
 
 
+def falling_crossings(t, trigger, level):
+    """Times at which a falling trigger crosses level, interpolated."""
+    t, trigger = _series(t, trigger)
+    above = trigger >= level
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (trigger[falls] - level) / (trigger[falls] - trigger[falls + 1])
+    return t[falls] + fraction * (t[falls + 1] - t[falls])
+
+
+def pulses(t, v, level, t0, t1):
+    """(rise, fall) times of every pulse above level that rises inside [t0, t1), interpolated."""
+    t, v = _series(t, v)
+    if not t0 < t1:
+        raise WindowError(f"window {t0:.6g} to {t1:.6g} s is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise WindowError(f"window {t0:.6g} to {t1:.6g} s lies outside the run ({t[0]:.6g} to {t[-1]:.6g} s)")
+    rises, fraction = rising_crossings(t, v, level)
+    rise_times = t[rises] + fraction * (t[rises + 1] - t[rises])
+    rise_times = rise_times[(rise_times >= t0) & (rise_times < t1)]
+    fall_times = falling_crossings(t, v, level)
+    found = []
+    for rise in rise_times:
+        later = fall_times[fall_times > rise]
+        if len(later) == 0:
+            raise WindowError(f"the pulse that rises at {rise:.6g} s has not fallen by the end of the run")
+        found.append((float(rise), float(later[0])))
+    return found
+
+
+def worst_block_count(t, v, level, t0, t1, block, target):
+    """Pulses rising in each block of length block from t0 to t1; the count farthest from target."""
+    if not block > 0:
+        raise WindowError(f"block must be positive, got {block}")
+    blocks = (t1 - t0) / block
+    whole = round(blocks)
+    if whole < 1 or abs(blocks - whole) > 1e-6 * blocks:
+        raise WindowError(f"window {t0:.6g} to {t1:.6g} s is not a whole number of {block:.6g} s blocks")
+    rises = np.array([rise for rise, _ in pulses(t, v, level, t0, t1)])
+    edges = t0 + block * np.arange(whole + 1)
+    edges[-1] = t1
+    counts = np.histogram(rises, bins=edges)[0] if len(rises) else np.zeros(whole, dtype=int)
+    distance = np.abs(counts - target)
+    return int(max(counts[distance == distance.max()]))
+
+
+def shortest_pulse(t, v, level, t0, t1):
+    """Shortest time above level of a pulse that rises inside [t0, t1)."""
+    found = pulses(t, v, level, t0, t1)
+    if not found:
+        raise WindowError(f"no pulse rises through {level:.6g} from {t0:.6g} to {t1:.6g} s")
+    return min(fall - rise for rise, fall in found)
+
+
 # COMMAND LINE
 SUFFIXES = [("meg", 1e6), ("mil", 25.4e-6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9),
             ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12)]
@@ -207,7 +268,7 @@ def parse_arguments(arguments):
         if option in ("-h", "--help"):
             return None, None
         if option not in ("--raw", "--settle", "--recent", "--from", "--mean", "--pp", "--at-rise", "--of",
-                          "--target", "--scale", "--name"):
+                          "--target", "--scale", "--pulses", "--shortest", "--level", "--block", "--name"):
             raise UsageError(f"unknown argument {option!r}")
         if position + 1 >= len(arguments):
             raise UsageError(f"{option} needs a value")
@@ -228,15 +289,15 @@ def parse_arguments(arguments):
             current.setdefault("recent", []).append(
                 (node, parse_number(lo) if lo else -np.inf, parse_number(hi) if hi else np.inf,
                  parse_number(span)))
-        elif option in ("--mean", "--pp"):
+        elif option in ("--mean", "--pp", "--pulses", "--shortest"):
             if "kind" in current:
-                raise UsageError(f"{option} follows another --mean, --pp or --at-rise without --name")
+                raise UsageError(f"{option} follows another measurement without --name")
             node, t0, t1 = _split_spec(option, value)
             current["kind"] = option[2:]
             current["window"] = (node, parse_number(t0), parse_number(t1))
         elif option == "--at-rise":
             if "kind" in current:
-                raise UsageError(f"{option} follows another --mean, --pp or --at-rise without --name")
+                raise UsageError(f"{option} follows another measurement without --name")
             node, _, level = value.rpartition(":")
             if not node or not level:
                 raise UsageError(f"--at-rise expects NODE:LEVEL, got {value!r}")
@@ -246,7 +307,7 @@ def parse_arguments(arguments):
             if option[2:] in current:
                 raise UsageError(f"{option} given twice for one measurement")
             current[option[2:]] = value if option == "--of" else parse_number(value)
-        elif option in ("--from", "--scale"):
+        elif option in ("--from", "--scale", "--level", "--block"):
             if option[2:] in current:
                 raise UsageError(f"{option} given twice for one measurement")
             current[option[2:]] = parse_number(value)
@@ -256,14 +317,27 @@ def parse_arguments(arguments):
             if "settle" in current and "kind" in current:
                 raise UsageError(f"measurement {value!r} mixes --settle with --{current['kind']}")
             if "settle" not in current and "kind" not in current:
-                raise UsageError(f"measurement {value!r} has no --settle, --mean, --pp or --at-rise")
+                raise UsageError(f"measurement {value!r} has no --settle, --mean, --pp, --at-rise, --pulses "
+                                 "or --shortest")
             if "from" in current and "settle" not in current:
                 raise UsageError(f"--from applies to --settle only (measurement {value!r})")
-            at_rise = current.get("kind") == "at-rise"
-            if at_rise and not ("of" in current and "target" in current):
+            kind = current.get("kind")
+            if kind == "at-rise" and not ("of" in current and "target" in current):
                 raise UsageError(f"--at-rise needs --of and --target (measurement {value!r})")
-            if not at_rise and ("of" in current or "target" in current):
-                raise UsageError(f"--of and --target apply to --at-rise only (measurement {value!r})")
+            if kind != "at-rise" and "of" in current:
+                raise UsageError(f"--of applies to --at-rise only (measurement {value!r})")
+            if kind == "pulses" and not ("level" in current and "block" in current and "target" in current):
+                raise UsageError(f"--pulses needs --level, --block and --target (measurement {value!r})")
+            if kind == "pulses" and "scale" in current:
+                raise UsageError(f"--pulses prints a count, without --scale (measurement {value!r})")
+            if kind == "shortest" and "level" not in current:
+                raise UsageError(f"--shortest needs --level (measurement {value!r})")
+            if kind not in ("at-rise", "pulses") and "target" in current:
+                raise UsageError(f"--target applies to --at-rise and --pulses only (measurement {value!r})")
+            if kind not in ("pulses", "shortest") and "level" in current:
+                raise UsageError(f"--level applies to --pulses and --shortest only (measurement {value!r})")
+            if kind != "pulses" and "block" in current:
+                raise UsageError(f"--block applies to --pulses only (measurement {value!r})")
             current["name"] = value
             measurements.append(current)
             current = {}
@@ -287,6 +361,11 @@ def measure(raw, measurement):
         node, level = measurement["trigger"]
         return worst_at_rise(t, raw.vector(node), level, raw.vector(measurement["of"]), measurement["target"]) * scale
     node, t0, t1 = measurement["window"]
+    if measurement["kind"] == "pulses":
+        return worst_block_count(t, raw.vector(node), measurement["level"], t0, t1, measurement["block"],
+                                 measurement["target"])
+    if measurement["kind"] == "shortest":
+        return shortest_pulse(t, raw.vector(node), measurement["level"], t0, t1) * scale
     function = window_mean if measurement["kind"] == "mean" else window_pp
     return function(t, raw.vector(node), t0, t1) * scale
 
