@@ -344,3 +344,9 @@ and no inner wiring.
        sequence's retention phase from a start at 0 V), efficiency at every corner and
        model_retention_current in the CI run named in the datasheet; tests/test_kit_cells.py;
        the stopped-clock checks of ``make rtl-test``.
+   * - At ss_cold the ripple count settles after CLK falls, so CMPCK is 14 ns wide and
+       runts pass at a transient count of 0.
+     - minor
+     - Decide on the count of 1, which count[0] alone enters
+       (doc/notes/ctrl-cmpck-ripple.md).
+     - retention_cmpck_pulses, retention_cmpck_width.

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CORNERS = ("slow", "fast")
-KIT_CELLS = {"cmpck_gate": "sky130_fd_sc_hd__nor2b_2", "sync_gate": "sky130_fd_sc_hd__and2_1",
+KIT_CELLS = {"frame_gate": "sky130_fd_sc_hd__or4b_1", "decide_gate": "sky130_fd_sc_hd__a21boi_0",
+             "cmpck_gate": "sky130_fd_sc_hd__nor2b_2", "sync_gate": "sky130_fd_sc_hd__and2_1",
              "count_clock_gate": "sky130_fd_sc_hd__nor2b_1", "ready_clock_gate": "sky130_fd_sc_hd__or2_1",
              "pump_gate": "sky130_fd_sc_hd__and2_1", "pumped_gate": "sky130_fd_sc_hd__a21o_1",
              "ready_gate": "sky130_fd_sc_hd__o21bai_1"}

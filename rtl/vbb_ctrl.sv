@@ -24,8 +24,8 @@ module vbb_ctrl (
     logic count_clk;
     logic count_rstn;
     logic [3:0] count;    // ripple prescaler
-    logic frame_start;
-    (* keep *) logic decide;   // own net, so DEC meets the decode in one two-input gate
+    logic frame_n;        // the count is not 1
+    logic decide;
     logic pumped_next;
     logic ready_next;
     logic pumped_n;
@@ -89,7 +89,7 @@ module vbb_ctrl (
         end
 
     // RETENTION PRESCALER
-    // Held clear with its clock stopped until READY and in fast mode, so a count of 0 decides every period.
+    // Held clear with its clock stopped until READY and in fast mode, when every period decides.
     // The first stage counts on the falling edge of ~CLK, which is the rising edge of CLK.
     // The clock gate is a two-input NOR whose inverted input takes count_run, so only the NOR
     // stage sees CLK: the synthesis script otherwise inverts CLK itself, in every mode.
@@ -113,17 +113,23 @@ module vbb_ctrl (
     end
 
     // COMPARATOR CLOCK
-    // decide settles while CLK is high and holds through the low phase, so CMPCK cannot glitch.
+    // decide changes only while CLK is high, so CMPCK cannot glitch. Every input of decide comes
+    // from a flop clocked by a rising CLK edge. In retention the frame is the count of 1, which
+    // count[0] alone enters and leaves, and the ripple through the upper stages runs only while
+    // count[0] holds frame_n high. A decode of the count of 0 waits for the whole ripple, which
+    // outlasts the CLK high phase at ss_cold, and passes a transient 0 between 7 and 8.
     // CLK meets decide in one kit gate of double drive that drives the comparator itself: a
     // mapped four-input NOR rose 7.6 ns after CLK at ss_cold, and a buffer behind a small gate
-    // costs a third more charge every decision.
-    assign frame_start = run & (count[3:1] == 3'd0);
-    assign decide      = frame_start & ~count[0];
-
+    // costs a third more charge every decision. decide itself drives two gate inputs, so its
+    // gate is the smallest a21boi.
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__nor2b_2 cmpck_gate (.A(CLK), .B_N(decide), .Y(CMPCK));
+    sky130_fd_sc_hd__or4b_1   frame_gate  (.A(count[1]), .B(count[2]), .C(count[3]), .D_N(count[0]), .X(frame_n));
+    sky130_fd_sc_hd__a21boi_0 decide_gate (.A1(count_run), .A2(frame_n), .B1_N(run), .Y(decide));
+    sky130_fd_sc_hd__nor2b_2  cmpck_gate  (.A(CLK), .B_N(decide), .Y(CMPCK));
 `else
-    assign CMPCK = ~CLK & decide;
+    assign frame_n = count != 4'd1;
+    assign decide  = run & ~(count_run & frame_n);
+    assign CMPCK   = ~CLK & decide;
 `endif
 
     // DECISION INPUTS

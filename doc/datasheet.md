@@ -97,7 +97,7 @@ Every figure below comes from one CI run (`.ci/run` on a clean clone with ../sha
 
 The switching point lies at -0.686 V (VBB = -8/7 VREF), above the target, because a pump-down at 1.3 V ends 0.5 to 1.5 pump steps past it: the regulated means centre on -0.70 V over the corners, and the pump-down runs reach their lowest VBB at -0.699 V (ss_cold), -0.726 V (ff_hot) and -0.730 V (tt), inside the window (doc/notes/ff-hot-overshoot.md). The efficiency at ff_hot has 1.1 points over its limit here and 0.9 points in the 0.1 ns reference run of the same deck, and the retention current 0.66 uA under its limit here and 0.67 uA in its reference (doc/notes/convergence.md, Kit cells extracted).
 
-The stress maxima of the rows sit on the pump's discharge PMOS x20 (ND to E) or its x4 (F to NC), except in the ss_cold start-up in retention, where the deck reads 1.41 V between the inputs of the controller's pump latch gate (DEC against decide), 0.31 V over the 1.1 V supply, and reads the same in the ss_cold start-up in retention with the release at 1 us, which no stress row reads. When the ripple prescaler passes through a transient count of 0 just after a rising CLK edge, decide carries a runt of about 4 ns, and at the deck's setting (reltol=3e-4, at most 5 ns a step) it overshoots the supply for one step of about 1.4 ns. The 0.1 ns reference run of the same deck reads no such overshoot: its maximum is 1.30 V on x20, with the same t_ready_us (3.831 us) and vbb_ready_v (-0.680 V) (`tools/reference.sh` on the CI run folder, doc/notes/convergence.md). The deck's 1.41 V therefore overstates that run by 0.11 V, and the row's worst figure, 1.59 V at ff_hot, agreed with its reference in State D of that note. CMPCK and PCK stay low through the runt, because the comparator's clock gate and the pump latch open only with CLK low. `make check` prints the device, terminal pair and time of each maximum.
+The stress maxima of the rows sit on the pump's discharge PMOS x20 (ND to E) or its x4 (F to NC). `make check` prints the device, terminal pair and time of each maximum.
 
 Rows of the project's own, from the same run:
 
@@ -208,4 +208,4 @@ The VBB row takes 13/6 from VMID, the divider of that revision; the divider of 7
 - The efficiency at ff_hot lies 1.1 points above its 35 % limit in the CI run and 0.9 points in the 0.1 ns reference run of the same deck (doc/notes/convergence.md, Kit cells extracted). The controller's kit cells, simulated from their extracted layout, cost about 1.2 points there before the controller's switching was cut (doc/notes/ctrl-switching.md).
 - The drawn comparator and clock driver cost about 3 points of fast-mode efficiency each against their schematics, from the wiring of nets that switch every period (doc/notes/cmp-layout.md, doc/notes/clkdrv-layout.md). The comparator's logic rows have since been redrawn, which cut its decision energy by 17 % (doc/notes/cmp-layout-energy.md).
 - Magic counts the metal over metal inside a MIM as wiring, so the extracted pump carries about 3 % more capacitance on its plates than it has, and reads that much more current.
-- The kit gives no Liberty view below 1.28 V, so the controller's timing is signed off at 1.28 V (slow) and 1.95 V (fast), and at 1.1 V it is not signed off. At ss_cold in retention the prescaler's count settles about 11 ns after CLK falls, so CMPCK rises late and is 15.9 ns wide, one pulse a frame (start-up run at ss_cold in retention of the CI run, CMPCK read from its waveform).
+- The kit gives no Liberty view below 1.28 V, so static timing signs off the controller at 1.28 V (slow) and 1.95 V (fast) only, and at 1.1 V the controller's timing is not signed off as a whole. The transistor rows at ss_cold hold its comparator clock: in retention CMPCK carries exactly one pulse in every 16 CLK periods, the shortest 21.0 ns wide (retention_cmpck_pulses and retention_cmpck_width).

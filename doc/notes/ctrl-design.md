@@ -22,11 +22,11 @@ The SPICE subcircuit has the ports in this order, with VDD on every cell's VPWR 
 A decided period starts at a rising CLK edge. CMPCK rises with the falling CLK edge, the comparator evaluates, and DEC has settled before CLK rises again. A latch that is transparent while CLK is low holds DEC at that rising edge, so PCK carries the following CLK high phase when DEC was 1. A skipped period leaves PCK low, even though the comparator latch still holds its last DEC.
 
 - Fast mode decides every period.
-- Retention mode decides one period in 16. A ripple divide-by-16 counts CLK, and the period in which the count is 0 is decided.
-- From reset until READY every period is decided, whatever MODE says, because the prescaler is held clear at a count of 0.
+- Retention mode decides one period in 16. A ripple divide-by-16 counts CLK, and the period in which the count is 1 is decided. Only count[0] enters and leaves that count, so the decode settles one flop delay after the rising CLK edge, while the upper stages ripple with the decode held off (Comparator clock from a rippling count at ss_cold).
+- From reset until READY every period is decided, whatever MODE says, because count_run is low, which holds the prescaler clear and forces `decide`.
 - READY is set at the rising CLK edge that ends the first decision with DEC = 0 after a decision with DEC = 1, so it rises as VBB crosses the comparator's level going down. After that its clock is held high, so it is cleared only by RSTN.
 - MODE passes through two flops on CLK, which are clocked only while MODE and the flops disagree. A change to fast clears the prescaler asynchronously, and the next CLK low phase is decided. The first fast decision comes 75 to 125 ns after the MODE edge, within 3 periods.
-- A change to retention releases the prescaler at a count of 0, so the period after the change is decided and the next one 16 periods later.
+- A change to retention releases the prescaler at a count of 0, so the period after the change is not decided, the next one is, and then every sixteenth.
 
 In reset every register is cleared and PCK, CMPCK and READY are low. The first rising CLK edge after RSTN is released sets `run`, and only then does CMPCK start. This keeps a release in the CLK low phase from cutting a CMPCK pulse short.
 
@@ -64,7 +64,7 @@ These points matter for the timing constraints of the routed block:
 - count_clk, count[0] to count[2] and ready_clk are generated clocks. count_clk is CLK inverted and gated.
 - MODE and RSTN are asynchronous. A release of RSTN close to a rising CLK edge can make `run` late by one period, which only delays the first decision.
 
-CMPCK is made and driven by a kit nor2b_2 from CLK and `decide`. The clock gates of the prescaler, READY and the synchroniser, the request latch and the three gates on DEC are kit cells instantiated in the RTL under `ifdef SYNTHESIS`, so that no cell on CLK or DEC switches more than it must (Controller switching current with its cells extracted).
+CMPCK is made and driven by a kit nor2b_2 from CLK and `decide`, and `decide` by an or4b_1 (the count is not 1) and an a21boi_0 with `run` and count_run. The clock gates of the prescaler, READY and the synchroniser, the request latch and the three gates on DEC are kit cells instantiated in the RTL under `ifdef SYNTHESIS`, so that no cell on CLK or DEC switches more than it must (Controller switching current with its cells extracted).
 
 ## Netlist
 
@@ -104,11 +104,11 @@ The block bench (benches/ctrl.spice) runs the netlist for 4.45 us with CLK throu
 
 | Corner | pck_pulses_fast | pck_pulses_ret | t_ready_ns | idd_ret_ua |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 10 | 3 | 290.8 | 2.037 |
-| ss_cold, 1.1 V, 0 C | 10 | 3 | 299.0 | 1.810 |
-| ff_hot, 1.3 V, 70 C | 10 | 3 | 289.4 | 2.293 |
+| tt, 1.2 V, 27 C | 10 | 3 | 290.8 | 1.881 |
+| ss_cold, 1.1 V, 0 C | 10 | 3 | 299.0 | 1.659 |
+| ff_hot, 1.3 V, 70 C | 10 | 3 | 289.4 | 2.128 |
 
-The same bench read 2.748 uA at tt with the earlier controller and its cells extracted, and 1.257 uA on the Yosys netlist of the kit's bare cell netlists. The delays below were read from the waveforms of the first controller's runs of this bench, on the kit's bare netlists, and were not read again since CMPCK moved to the nor2b_2.
+The same bench read 2.037 uA at tt with the decode of the count of 0, 2.748 uA with the controller before its switching was cut, both with the cells extracted, and 1.257 uA on the Yosys netlist of the kit's bare cell netlists. The delays below were read from the waveforms of the first controller's runs of this bench, on the kit's bare netlists, and were not read again since CMPCK moved to the nor2b_2.
 
 | Corner | CMPCK rise after CLK falls | PCK rise after CLK rises |
 |---|---|---|
@@ -118,7 +118,7 @@ The same bench read 2.748 uA at tt with the earlier controller and its cells ext
 
 ## Retention current
 
-The plan gives about 1.2 uA for the prescaler, synchroniser, clock gate and clock input together (vbbgen architecture, Budgets). With the cells extracted the controller takes 2.04 uA at tt, and Controller switching current with its cells extracted splits it cell by cell. The rest of this section is from the first controller, simulated from the kit's bare cell netlists, where we measured 1.26 uA at tt without the clock input. The split below was measured with a separate supply on each cell.
+The plan gives about 1.2 uA for the prescaler, synchroniser, clock gate and clock input together (vbbgen architecture, Budgets). With the cells extracted the controller takes 1.88 uA at tt. Controller switching current with its cells extracted splits it cell by cell as it was before the decode of the count of 1, at 2.04 uA. The rest of this section is from the first controller, simulated from the kit's bare cell netlists, where we measured 1.26 uA at tt without the clock input. The split below was measured with a separate supply on each cell.
 
 | Part | Current at tt |
 |---|---|
@@ -132,12 +132,12 @@ The plan gives about 1.2 uA for the prescaler, synchroniser, clock gate and cloc
 The first prescaler stage alone takes 310 nA, because it toggles every period and drives the next stage's clock. These changes were kept:
 
 - the first stage on the falling edge of a two-input gate (not CLK and count_run), about 50 nA less than a three-input OR gate in front of a rising-edge flop,
-- inv_1 in place of clkinv_1, 12 nA,
-- a decode in which only the last gate sees count[0], 45 nA less than the mapping of a plain four-bit compare.
+- inv_1 in place of clkinv_1, 12 nA.
 
 These were tried and dropped:
 
 - the kit clock-gate cell (dlclkp_1) in place of the latch and AND, no change,
 - a toggle flop with an inverted output (dfrbp_1), 20 nA more,
 - clearing the pump latch through its reset in skipped periods, 60 nA more, because the mapped reset gate toggles with CLK,
-- a pump latch that opens only in decided periods and after a pump period, which needs a loop from the latch output to its own enable that the timing tools would have to break.
+- a pump latch that opens only in decided periods and after a pump period, which needs a loop from the latch output to its own enable that the timing tools would have to break,
+- a decode of the count of 0 in which only the last gate sees count[0], 45 nA less than the mapping of a plain four-bit compare, replaced because that count settles after CLK falls at ss_cold (Comparator clock from a rippling count at ss_cold).
