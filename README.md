@@ -34,7 +34,7 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 | VREF | input | 0.60 V | divider reference, about 0.17 uA |
 | CLK | input | 20 MHz, 0 to VDD | |
 | MODE | input | 0 to VDD | 1 fast, 0 retention; asynchronous, fast takes effect within 3 CLK periods |
-| RSTN | input | 0 to VDD | active low |
+| RSTN | input | 0 to VDD | active low; must be held low until VDD is within its range (a power-on reset) |
 | READY | output | 0 to VDD | set by the first decision after reset that finds VBB at the level once another has found it above; cleared only by RSTN |
 
 ## Results

@@ -32,7 +32,7 @@ The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing 
 | VREF | input | 0.60 V | divider reference, 0.17 uA |
 | CLK | input | 20 MHz, 0 to VDD | |
 | MODE | input | 0 to VDD | 1 fast, 0 retention; asynchronous, fast mode within 3 CLK periods |
-| RSTN | input | 0 to VDD | active low, asynchronous |
+| RSTN | input | 0 to VDD | active low, asynchronous; must be held low until VDD is within its range (a power-on reset) |
 | READY | output | 0 to VDD | set once after reset, when VBB has been found above the level and then at it; cleared only by RSTN (see READY below) |
 
 ## Operating conditions
@@ -65,7 +65,7 @@ We rate 20 uA in fast mode and 1 uA in retention, each with at least a fifth of 
 
 ### READY
 
-READY rises once after each reset, at the first decision that finds VBB at the level after one that found it above, which ends the first pump-down. Only RSTN clears it. It does not follow the level afterwards: a load above its rating, or a brown-out of VDD, lets VBB rise out of its window while READY stays high. A system that needs to know the level at all times must watch VBB itself.
+READY rises once after each reset, at the first decision that finds VBB at the level after one that found it above, which ends the first pump-down. Only RSTN clears it. It does not follow the level afterwards: a load above its rating, or a brown-out of VDD, lets VBB rise out of its window while READY stays high. A system that needs to know the level at all times must watch VBB itself. Without a reset at power-up, READY can read high with the well unpumped.
 
 ## Results
 
