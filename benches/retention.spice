@@ -24,10 +24,11 @@ rload vbb 0 {0.7/iload}
 .ic v(vbb)=-0.655
 
 * SOLVER
-* At the default reltol and a 0.5 ns step the comparator's switching point moved by 3 mV and the
-* idle supply current by 3 % against a 0.1 ns reference run. reltol=3e-4 with a 5 ns maximum
-* step agrees with it and costs less than the 0.5 ns step (doc/notes/convergence.md).
-.option klu reltol=3e-4
+* At reltol=3e-4 the comparator clock's rising edge at ss_cold came up to 1.3 ns late in some
+* frames and the supply current read 1 % high against a 0.1 ns reference run; at 2e-4 the edge
+* still came 0.9 ns late. reltol=1e-4 with a 5 ns maximum step agrees with the reference within
+* 0.2 % and costs about 45 % more (doc/notes/convergence.md).
+.option klu reltol=1e-4
 
 .control
 set num_threads=1

@@ -178,4 +178,4 @@ Notes on the constraints:
 - Neither the slow nor the fast view is at the generator's 1.1 to 1.3 V supply. The kit characterises nothing below 1.28 V.
 - The flow's own DRC and LVS were not run. Its routing report and antenna check are the only physical checks here.
 
-The design notes Comparator clock gate marked dont_touch stops the clock tree, Port buffers rename the clock gate enables, Clock gate enables and the borrowing pump latch, Removal checks on the prescaler reset and Controller switching current with its cells extracted describe the traps met on the way. The clock gates, the synchroniser's clock request, the comparator clock gate and the three gates on DEC are kit cells instantiated in the RTL and kept by a dont_touch, because the flow's synthesis script otherwise chose gates that switch with CLK in every mode.
+The design notes Comparator clock gate marked dont_touch stops the clock tree, Port buffers rename the clock gate enables, Clock gate enables and the borrowing pump latch, Removal checks on the prescaler reset, Controller switching current with its cells extracted and Comparator clock from a rippling count at ss_cold describe the traps met on the way. The clock gates, the synchroniser's clock request, the comparator clock gate and its decode, and the three gates on DEC are kit cells instantiated in the RTL and kept by a dont_touch, because the flow's synthesis script otherwise chose gates that switch with CLK in every mode.

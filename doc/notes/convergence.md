@@ -9,7 +9,7 @@ The comparisons ran on four states of the design, all with the routed controller
 - C: all five analog cells drawn and extracted (the comparator and clock driver of this revision's first merge, before their wiring was cut down).
 - D: all five analog cells as drawn now, with the divider and the comparator's replica of 7 and 8 units. The function, fast, pump-down and start-up decks were compared on it at tt and ff_hot (sections Whole sequence at 34 us and State D).
 
-The comparator and clock driver were redrawn after the runs of state C to cut their wiring. On the cells as drawn now (state D) the function, fast, pump-down and start-up decks were compared again; the retention and unregulated decks were not, and keep the settings found on state C.
+The comparator and clock driver were redrawn after the runs of state C to cut their wiring. On the cells as drawn now (state D) the function, fast, pump-down and start-up decks were compared again. The retention deck was compared again once its comparator clock rows came (section Retention deck at reltol=1e-4). The unregulated deck was not, and keeps the settings found on state C.
 
 ## Settings
 
@@ -17,7 +17,7 @@ The comparator and clock driver were redrawn after the runs of state C to cut th
 |---|---|---|---|
 | pumpdown | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | stress figure; 1e-4 before state D |
 | startup | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | stress figure; 1e-4 before state D |
-| retention | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | switching point and idle current |
+| retention | KLU, reltol=1e-4 | 0.5 ns, at most 5 ns | switching point, idle current and the comparator clock's edges; 3e-4 before the comparator clock rows (section Retention deck at reltol=1e-4) |
 | fast | KLU, default reltol | 0.5 ns | agrees as it was |
 | function | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | 34 us since its retention phase grew; the cheapest setting that agrees at ff_hot |
 | unregulated, unregulated_start | KLU, default reltol | 0.5 ns | agrees as it was |
@@ -137,6 +137,26 @@ The CI machine's eight cores do not run eight simulations at full speed. Copies 
 | user s of each run | 79 and 109 | 105 to 109 | 115 to 125 | 125 to 127 | 149 to 153 |
 
 The single runs came before and after the others and show how much the machine's speed itself drifts. The CI run of revision ba58833, with `signoff run` on all eight cores, took 217.3 CPU-minutes, so `make signoff` now runs five simulations at once (SIGNOFF_JOBS).
+
+## Retention deck at reltol=1e-4
+
+The comparator clock rows (retention_cmpck_pulses and retention_cmpck_width) read CMPCK's edges from the retention deck. On the controller that decides on the count of 1 (revision 7f68bee), the deck's run folders from `signoff sim signoff/vbbgen.toml retention --corner C --samples 0` were rerun at three values of reltol, and `tools/reference.sh` ran each folder with a 0.1 ns step. The 2 uA rows are the rating run at ss_cold (`--at iload=2u`).
+
+| Deck | Corner | Figure | Reference | reltol=3e-4 | 2e-4 | 1e-4 |
+|---|---|---|---|---|---|---|
+| retention | ss_cold | cmpck_min_ns | 21.370 | 20.985 | 20.508 | 21.359 |
+| | | idd_avg_ua | 2.1181 | 2.1460 | 2.1055 | 2.1173 |
+| | | vbb_mean_v | -0.6939 | -0.6938 | -0.6933 | -0.6939 |
+| retention | tt | cmpck_min_ns | 24.356 | 24.327 | 24.363 | 24.357 |
+| | | idd_avg_ua | 2.2418 | 2.2659 | 2.2376 | 2.2458 |
+| | | vbb_mean_v | -0.7017 | -0.7004 | -0.7018 | -0.7018 |
+| retention, 2 uA | ss_cold | cmpck_min_ns | 21.370 | 20.092 | 20.443 | 21.397 |
+| | | idd_avg_ua | 4.7230 | 4.7484 | 4.7131 | 4.7217 |
+| | | vbb_mean_v | -0.6873 | -0.6870 | -0.6870 | -0.6873 |
+
+In the reference every frame's CMPCK pulse at ss_cold is 21.37 to 21.39 ns wide. At 3e-4 and 2e-4 the rising edge starts up to 1.3 ns late in single frames, with points about 1 ns apart on the edge, so the shortest pulse reads 0.4 to 1.3 ns short, and the supply current differs by up to 1.3 %. At 1e-4 every figure agrees within 0.2 % and 0.1 mV, and the retention deck now runs at reltol=1e-4 with its 5 ns maximum step. A 2 ns maximum step at 3e-4 read 20.47 ns at ss_cold, no better. One run took 185, 212 and 269 user seconds at tt and 193, 214 and 285 at ss_cold at 3e-4, 2e-4 and 1e-4, with up to eight other simulations on the machine. The references took 1092 s (ss_cold), 862 s (tt) and 841 s (2 uA) of wall time.
+
+The fast deck at ff_hot and its reference on the same revision read the same figures as on revision 30c5eec above (efficiency 36.139 against 35.926 %), because in fast mode the new decode holds decide high as the old one did.
 
 ## Cost
 
