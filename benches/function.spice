@@ -24,11 +24,11 @@ bstep vbb 0 i = v(vbb)*v(stepctl)/35k
 .ic v(vbb)=0
 
 * SOLVER
-* Most of the deck is retention, where the pump idles, so the step may grow to 5 ns; reltol=3e-4
-* as in the retention deck, whose switching point needs it. KLU gives the default solver's
-* figures in less time. The settings are compared with a 0.1 ns reference run in
-* doc/notes/convergence.md.
-.option klu reltol=3e-4
+* Most of the deck is retention, where the pump idles, so the step may grow to 5 ns; reltol=1e-4
+* as in the retention deck, because at 3e-4 the retention phase's supply current read 1.1 %
+* high. KLU gives the default solver's figures in less time. The settings are compared with a
+* 0.1 ns reference run in doc/notes/convergence.md.
+.option klu reltol=1e-4
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ The comparator and clock driver were redrawn after the runs of state C to cut th
 | startup | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | stress figure; 1e-4 before state D |
 | retention | KLU, reltol=1e-4 | 0.5 ns, at most 5 ns | switching point, idle current and the comparator clock's edges; 3e-4 before the comparator clock rows (section Retention deck at reltol=1e-4) |
 | fast | KLU, default reltol | 0.5 ns | agrees as it was |
-| function | KLU, reltol=3e-4 | 0.5 ns, at most 5 ns | 34 us since its retention phase grew; the cheapest setting that agrees at ff_hot |
+| function | KLU, reltol=1e-4 | 0.5 ns, at most 5 ns | 34 us since its retention phase grew; 3e-4, which agreed at ff_hot, read the retention current 1.1 % high at tt (section Retention deck at reltol=1e-4) |
 | unregulated, unregulated_start | KLU, default reltol | 0.5 ns | agrees as it was |
 
 ## What failed at the old settings
@@ -155,6 +155,8 @@ The comparator clock rows (retention_cmpck_pulses and retention_cmpck_width) rea
 | | | vbb_mean_v | -0.6873 | -0.6870 | -0.6870 | -0.6873 |
 
 In the reference every frame's CMPCK pulse at ss_cold is 21.37 to 21.39 ns wide. At 3e-4 and 2e-4 the rising edge starts up to 1.3 ns late in single frames, with points about 1 ns apart on the edge, so the shortest pulse reads 0.4 to 1.3 ns short, and the supply current differs by up to 1.3 %. At 1e-4 every figure agrees within 0.2 % and 0.1 mV, and the retention deck now runs at reltol=1e-4 with its 5 ns maximum step. A 2 ns maximum step at 3e-4 read 20.47 ns at ss_cold, no better. One run took 185, 212 and 269 user seconds at tt and 193, 214 and 285 at ss_cold at 3e-4, 2e-4 and 1e-4, with up to eight other simulations on the machine. The references took 1092 s (ss_cold), 862 s (tt) and 841 s (2 uA) of wall time.
+
+The function deck at tt on the same revision read ret_idd_worst_ua 2.2646 at 3e-4 and 2.2437 at 1e-4, against 2.2394 in its reference, and level_error_mv 12.74 and 12.70 against 10.45. At 3e-4 the current differs by 1.1 %, so the function deck too now runs at reltol=1e-4. One run took 563 user seconds at 1e-4, and the reference 1766 s of wall time.
 
 The fast deck at ff_hot and its reference on the same revision read the same figures as on revision 30c5eec above (efficiency 36.139 against 35.926 %), because in fast mode the new decode holds decide high as the old one did.
 

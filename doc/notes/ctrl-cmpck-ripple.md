@@ -15,6 +15,6 @@ The frame is now the count of 1, which only count[0] enters and leaves. count[0]
 
 The decode is two kit cells instantiated in the RTL. An or4b_1 gives frame_n with count[0] on its inverted input. An a21boi_0 gives decide = run & ~(count_run & frame_n), so in fast mode and before READY, when count_run is low, every period still decides. Every input of decide comes from a flop on a rising CLK edge: count[0], run through ready_clk, and count_run from READY and the synchroniser. So decide only changes while CLK is high. Because the prescaler is released at a count of 0, the period that starts retention is not decided. The next one is, and then every sixteenth after it.
 
-After the fix the same run gave cmpck_pulses = 1 and cmpck_min_ns = 21.0 at ss_cold, and held the level at -0.694 V with 2.15 uA. CMPCK now rises about 6 ns after the falling CLK edge at the bench's pin, which is the delay through the clock buffer and the nor2b_2, and falls 2.2 ns after the rising edge. The logic bench and the controller testbench pass on the RTL and on the mapped gates. The prescaler_15 fault patch was rebased onto the new decode.
+After the fix the same run gave cmpck_pulses = 1 and cmpck_min_ns = 21.0 at ss_cold, and held the level at -0.694 V with 2.15 uA. Its 0.1 ns reference read 21.37 ns, and the deck now runs at reltol=1e-4, which reads 21.36 ns (Convergence of the top-level decks, section Retention deck at reltol=1e-4). In the reference CMPCK rises 5.6 ns after the middle of the falling edge of the bench's CLK source, the delay through the bench's clock buffer and the nor2b_2, and falls 2.0 ns after the middle of the rising edge. The logic bench and the controller testbench pass on the RTL and on the mapped gates. The prescaler_15 fault patch was rebased onto the new decode.
 
 The old decode also put the largest stress of the ss_cold start-up in retention on the pump latch gate's inputs. On the transient count of 0, decide carried a runt of about 4 ns, and at the deck's step settings it overshot the 1.1 V supply for one step, to 1.41 V, which the 0.1 ns reference did not show. With the new decode, the same start-up runs (`signoff sim signoff/vbbgen.toml startup --corner ss_cold --samples 0`) read 1.28 to 1.30 V, on the pump's x20 as at the other corners, with unchanged start-up times (3.83 and 4.68 us).
