@@ -108,9 +108,10 @@ datasheet-plots:
 test: rtl-test routed
 	python3 -m pytest -q tests
 
-# Five simulations at once: on the 8-core CI machine eight single-threaded ngspice runs took 1.4
-# times the CPU time of four, which would take CI over its CPU budget.
-SIGNOFF_JOBS ?= 5
+# Four simulations at once: on the 8-core CI machine eight single-threaded ngspice runs took 1.4
+# times the CPU time of four, and five took CI over its CPU budget once the retention and
+# function decks ran at reltol=1e-4.
+SIGNOFF_JOBS ?= 4
 
 signoff: all
 	signoff run -j $(SIGNOFF_JOBS) signoff/vbb_core.toml

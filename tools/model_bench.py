@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import os
 import subprocess
 import sys
@@ -242,9 +241,8 @@ def main():
         vref = float(environment("SIGNOFF_VREF"))
         prepare(folder)
 
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-            futures = {name: pool.submit(simulate, name, folder) for name in BLOCKS}
-            figures = {name: future.result() for name, future in futures.items()}
+        # One deck at a time, because the sign-off runs the corners side by side
+        figures = {name: simulate(name, folder) for name in BLOCKS}
 
         raw = read_raw(folder / "pumpdown.raw")
         t_transistor = pumpdown_time(raw.time, raw.vector("vbb"))

@@ -130,7 +130,7 @@ Run the tests and the sign-off, then print the pending list:
 
     make check
 
-`make check` runs the Icarus testbench of the controller on the RTL and on the mapped gates, the pytest tests of the measurement scripts in tools/, `signoff run signoff/vbb_core.toml` (DRC, LVS and extraction of the five drawn cells, and a block bench with a row of its own for each) and `signoff run signoff/vbbgen.toml` (every row of the specification, with the drawn cells extracted and the routed controller), and then prints the device, terminal pair and time of each stress maximum (`make stress-report`). Both sign-off runs take `-j $(SIGNOFF_JOBS)`, five simulations at once unless set otherwise, because eight at once on the CI machine cost 1.4 times the CPU time of four each (doc/notes/convergence.md, Kit cells extracted). One bench at one corner runs with `signoff sim signoff/vbbgen.toml BENCH --corner tt --samples 0`, and on the schematic with `--schematic`. `make layout-png` renders the drawn cells into doc/img/ (KLayout's Python module). Outside CI, `make sweeps` runs the unregulated supply sweep at each corner into build/sweeps, and `make datasheet-plots` draws the datasheet's curves from the last sign-off run and the sweeps (matplotlib, from requirements-doc.txt). `make logic`, `make flow` and `make model-params` run the logic bench, the controller's flow and the model bench at tt by hand.
+`make check` runs the Icarus testbench of the controller on the RTL and on the mapped gates, the pytest tests of the measurement scripts in tools/, `signoff run signoff/vbb_core.toml` (DRC, LVS and extraction of the five drawn cells, and a block bench with a row of its own for each) and `signoff run signoff/vbbgen.toml` (every row of the specification, with the drawn cells extracted and the routed controller), and then prints the device, terminal pair and time of each stress maximum (`make stress-report`). Both sign-off runs take `-j $(SIGNOFF_JOBS)`, four simulations at once unless set otherwise, because eight at once on the CI machine cost 1.4 times the CPU time of four each (doc/notes/convergence.md, Kit cells extracted). One bench at one corner runs with `signoff sim signoff/vbbgen.toml BENCH --corner tt --samples 0`, and on the schematic with `--schematic`. `make layout-png` renders the drawn cells into doc/img/ (KLayout's Python module). Outside CI, `make sweeps` runs the unregulated supply sweep at each corner into build/sweeps, and `make datasheet-plots` draws the datasheet's curves from the last sign-off run and the sweeps (matplotlib, from requirements-doc.txt). `make logic`, `make flow` and `make model-params` run the logic bench, the controller's flow and the model bench at tt by hand.
 
 ## Layout of the project
 

@@ -16,7 +16,7 @@ T_TRANSFER (5 ns) is set by hand, not fitted. VDD_MIN is the lowest supply at wh
 
 ## Fit
 
-`python3 tools/model_bench.py` is the command of the bench named model in signoff/vbbgen.toml. At each corner it runs seven block decks through the corner's header and configured netlists (so vbb_pump and vbb_ecg are the extracted ones), three at a time, in its own run folder:
+`python3 tools/model_bench.py` is the command of the bench named model in signoff/vbbgen.toml. At each corner it runs seven block decks through the corner's header and configured netlists (so vbb_pump and vbb_ecg are the extracted ones), one at a time, in its own run folder:
 
 | Deck | Gives |
 |---|---|
