@@ -27,11 +27,17 @@ rload vbb 0 {0.7/iload}
 * At reltol=3e-4 the comparator clock's rising edge at ss_cold came up to 1.3 ns late in some
 * frames and the supply current read 1 % high against a 0.1 ns reference run; at 2e-4 the edge
 * still came 0.9 ns late. reltol=1e-4 with a 5 ns maximum step agrees with the reference within
-* 0.2 % and costs about 45 % more (doc/notes/convergence.md).
+* 0.2 % and costs about 45 % more (doc/notes/convergence.md). A mismatch sample is read for its
+* level only, which agrees within 1.3 mV at 3e-4, so the samples keep 3e-4 to hold CI within
+* its CPU budget.
 .option klu reltol=1e-4
+.csparam mismatch_run = {MC_MM_SWITCH}
 
 .control
 set num_threads=1
+if mismatch_run > 0.5
+  option reltol=3e-4
+end
 save v(vdd) v(vbb) v(ready) v(xdut.pck) v(xdut.cmpck) i(vdd) i(vref)
 tran 0.5n 17u 0 5n
 write retention.raw
