@@ -41,24 +41,24 @@ The pump is a cross-coupled negative charge pump driven by an enhanced pumping c
 
 The datasheet, doc/datasheet.md, holds the full results table with every row at every corner and its view, the ratings and the runs behind them, the areas and the curves. The figures here and there come from one CI run (`.ci/run` on a clean clone with ../shared beside it) of this revision's circuits, benches and configurations, at tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, high R and C) and ff_hot (1.3 V, 70 C, low R and C). All five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller as its routed netlist of kit cells. Every kit cell, in the controller and in the benches' drivers, is simulated from the kit's own layout, extracted the same way, because the kit's SPICE netlists carry no junction areas and no inner wiring (tests/test_kit_cells.py checks that none is left out).
 
-`signoff run signoff/vbb_core.toml` ended in SIGNOFF PASS (DRC, LVS and extraction of the five cells, their six rows and the missing deep n-well fault). `signoff run signoff/vbbgen.toml` ended in SIGNOFF PASS: 27 of its 27 rows met at every corner, and its three faults caught. signoff/pending is empty.
+`signoff run signoff/vbb_core.toml` ended in SIGNOFF PASS (DRC, LVS and extraction of the five cells, their six rows and the missing deep n-well fault). `signoff run signoff/vbbgen.toml` ended in SIGNOFF PASS: 29 of its 29 rows met at every corner, and its three faults caught. signoff/pending is empty.
 
 | Row | Limit | Worst (corner) |
 |---|---|---|
 | Pump-down to -0.70 V within 50 mV (us) | at most 4 | 1.65 (ss_cold) |
-| Mean level, fast mode, 20 uA, with mismatch (V) | -0.75 to -0.65 | -0.682 (tt, sample 6) |
+| Mean level, fast mode, 20 uA, with mismatch (V) | -0.75 to -0.65 | -0.679 (tt, sample 3) |
 | Ripple, fast mode, 20 uA (mV) | at most 80 | 52 (ff_hot) |
 | Efficiency, 35 kOhm (%) | at least 35 | 36.1 (ff_hot) |
-| Mean level, retention, 5 nA, with mismatch (V) | -0.75 to -0.65 | -0.715 (tt, sample 1) |
-| Retention supply current (uA) | at most 3 | 2.34 (tt) |
+| Mean level, retention, 5 nA, with mismatch (V) | -0.75 to -0.65 | -0.715 (tt, sample 4) |
+| Retention supply current (uA) | at most 3 | 2.25 (tt) |
 | Start-up from a 2 us ramp (us) | at most 6 | 4.68 (ss_cold, fast mode) |
 | Largest voltage on a 1.8 V device (V) | at most 1.95 | 1.62 (pump-down, ss_cold) |
-| Whole sequence, worst level error (mV) | at most 50 | 15.2 (ss_cold) |
+| Whole sequence, worst level error (mV) | at most 50 | 14.4 (ss_cold) |
 | Pump-down, model against transistors (%) | at most 15 | 2.7 (tt) |
 
-The efficiency at ff_hot has 1.1 points to spare in this run and 0.9 points in its 0.1 ns reference run, and the retention current 0.66 uA at tt, 0.67 uA in its reference (doc/notes/convergence.md, Kit cells extracted). With the controller's kit cells extracted, both rows first failed (3.15 uA and 34.1 %); the controller's synchroniser, comparator clock and gates on DEC were reworked and the comparator's logic rows redrawn to meet them (doc/notes/ctrl-switching.md).
+The efficiency at ff_hot has 1.1 points to spare in this run and 0.9 points in its 0.1 ns reference run, and the retention current 0.75 uA at tt, 0.76 uA in its reference (doc/notes/convergence.md, sections Kit cells extracted and Retention deck at reltol=1e-4). With the controller's kit cells extracted, both rows first failed (3.15 uA and 34.1 %); the controller's synchroniser, comparator clock and gates on DEC were reworked and the comparator's logic rows redrawn to meet them (doc/notes/ctrl-switching.md).
 
-The CI run (of revision 87d8214, which differs from this one in documents only) took 30.8 minutes of wall time on 8 cores and 141.3 CPU-minutes (`time .ci/run`: 140.6 min user, 0.6 min system), and ended with exit 0 and SIGNOFF PASS for both configurations. Its top-level decks took, in seconds of wall time summed over their runs (each ngspice run single-threaded, five at once, read from the run folders' times): retention 2934 (13 runs), function 1320 (3), fast 1268 (13), startup 1131 (12), pumpdown 230 (3), unregulated 71 (1). The model bench took 202 s of wall time over its three corners (up to three decks at once) and the three faults 212 s. Two earlier CI runs of the same circuits did not hold: the run of revision 30c5eec failed the prescaler_15 fault, whose patch no longer applied to the reworked controller, and took 246.6 CPU-minutes with three 0.1 ns reference runs beside it on the machine, and the run of revision ba58833 met every row and caught every fault but took 217.3 CPU-minutes with eight simulations at once, over the 200 that CI may use. The CI run of revision c4e4654, before the kit cells were extracted, took 176.0 CPU-minutes. doc/notes/convergence.md compares every top-level deck with its 0.1 ns reference and gives the CPU cost of each setting.
+The CI run (of revision de6b6a2, which differs from this one in documents only) took 50.3 minutes of wall time on 8 cores and 175.6 CPU-minutes (`time .ci/run`: 174.8 min user, 0.8 min system), and ended with exit 0 and SIGNOFF PASS for both configurations. Its top-level decks took, in seconds of wall time summed over their runs (each ngspice run single-threaded, four at once, read from the run folders' times): retention 3496 (13 runs), function 2204 (3), fast 1413 (13), startup 1352 (12), pumpdown 357 (3), unregulated 89 (1). CI misses its 30-minute aim. The retention and function decks run at reltol=1e-4, which the comparator clock rows and the retention current need to agree with their 0.1 ns references, and only four simulations run at once to keep CI within its CPU budget. Two earlier CI runs of the same circuits signed off both configurations with the same figures but took too much CPU time: the run of revision c6dc0b4 (five at once, every retention run at 1e-4) took 203.9 CPU-minutes, and that of 01ed255 (four at once) 201.5, over the 200 that CI may use. doc/notes/convergence.md compares every top-level deck with its 0.1 ns reference and gives the CPU cost of each setting.
 
 ## Real-number model
 
@@ -166,10 +166,10 @@ Results of the bench `flow` in the CI run of this revision:
 | Figure | Limit | slow | fast | Worst |
 |---|---|---|---|---|
 | Routing violations (detailed-route DRC and antenna nets) | at most 0 | | | 0 (0 + 0) |
-| Setup slack (ns) | at least 0 | 6.519 | 9.684 | 6.519 |
-| Hold slack (ns) | at least 0 | 1.626 | 0.140 | 0.140 |
+| Setup slack (ns) | at least 0 | 6.606 | 9.691 | 6.606 |
+| Hold slack (ns) | at least 0 | 1.583 | 0.133 | 0.133 |
 
-In the timing reports of this revision the worst setup path is the pump latch's output into the PCK gate, which the latch reaches by borrowing after DEC arrives 15 ns after the falling CLK edge, and the worst hold path is each ripple stage's own feedback at the fast corner (count[3] through its inverter, 0.140 ns). The synchroniser's clock request is a loop of two NOR gates, which Yosys reports as a combinational loop and OpenSTA breaks. The flow builds no clock tree: the block has 16 clock sinks within about 40 um, and a tree of clkbuf_1 drew 1.34 uA in retention (doc/notes/flow-clock-tree.md). One run took 52 s of wall time in the CI run of revision 87d8214.
+In the timing reports of this revision the worst setup path is the pump latch's output into the PCK gate, which the latch reaches by borrowing after DEC arrives 15 ns after the falling CLK edge, and the worst hold path is each ripple stage's own feedback at the fast corner (count[3] through its inverter, 0.133 ns). The synchroniser's clock request is a loop of two NOR gates, which Yosys reports as a combinational loop and OpenSTA breaks. The flow builds no clock tree: the block has 16 clock sinks within about 40 um, and a tree of clkbuf_1 drew 1.34 uA in retention (doc/notes/flow-clock-tree.md). One run took 51 s of wall time in the CI run of revision de6b6a2.
 
 Notes on the constraints:
 

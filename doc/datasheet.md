@@ -1,6 +1,6 @@
 # vbbgen datasheet
 
-vbbgen holds the isolated p-well of a gain-cell eDRAM's write transistors at -0.70 V, so that their threshold rises and a stored level lasts longer between refreshes. It runs from a 1.1 to 1.3 V supply over 0 to 70 C in SKY130, with a 20 MHz clock and a 0.60 V reference. In fast mode it pumps the well down after wake-up and carries a 20 uA load. In retention mode it decides one clock period in 16 and holds the level on 2.34 uA of supply current at tt (transistors, core and kit cells extracted); the model reads 2.06 (ss_cold) to 2.75 uA (ff_hot) over the three corners (CI run of revision 87d8214).
+vbbgen holds the isolated p-well of a gain-cell eDRAM's write transistors at -0.70 V, so that their threshold rises and a stored level lasts longer between refreshes. It runs from a 1.1 to 1.3 V supply over 0 to 70 C in SKY130, with a 20 MHz clock and a 0.60 V reference. In fast mode it pumps the well down after wake-up and carries a 20 uA load. In retention mode it decides one clock period in 16 and holds the level on 2.25 uA of supply current at tt (transistors, core and kit cells extracted); the model reads 1.97 (ss_cold) to 2.65 uA (ff_hot) over the three corners (CI run of revision de6b6a2).
 
 The pump is a cross-coupled negative charge pump. Its transfer NMOS gates swing from -VDD to +VDD and its discharge PMOS gates from -VDD to 0, driven by an enhanced pumping clock generator (ECG), after "A Negative Charge Pump Using Enhanced Pumping Clock for Low-Voltage DRAM", section 3. A StrongARM comparator with a PMOS input pair at 0 V common mode watches the midpoint of a resistive divider from VREF to VBB, and the controller skips every pump period in which the well is deep enough. The level is set by the divider ratio and VREF, and it is not trimmed.
 
@@ -52,16 +52,16 @@ Every result below holds at three corners: tt (1.2 V, 27 C, typical resistors an
 
 ### Load ratings
 
-The pump is weakest at ss_cold, so the load ratings are set there. Each run is `signoff sim signoff/vbbgen.toml BENCH --corner ss_cold --samples 0 --at iload=I` on revision ba58833, whose circuits are those of the CI run below, all five analog cells and every kit cell extracted and the controller routed. The decks run at the settings that doc/notes/convergence.md found to agree with their references.
+The pump is weakest at ss_cold, so the load ratings are set there. Each run is `signoff sim signoff/vbbgen.toml BENCH --corner ss_cold --samples 0 --at iload=I` on revision 7f68bee, whose circuits are those of the CI run below, all five analog cells and every kit cell extracted and the controller routed. The retention runs were then rerun from their run folders at the retention deck's present reltol=1e-4, the setting that doc/notes/convergence.md found to agree with the reference, and the 2 uA run's 0.1 ns reference reads -0.6873 V and 4.72 uA as well.
 
 | Mode | Load | Mean VBB (V) | Pumped share | Supply current (uA) |
 |---|---|---|---|---|
 | fast | 20 uA (CI row) | see Results | see Results | |
 | fast | 24 uA | -0.6838 | 47 of 63 periods | |
-| retention | 1 uA | -0.6887 | 10 of 20 decisions | 3.56 |
-| retention | 2 uA | -0.6806 | 16 of 20 decisions | 4.74 |
+| retention | 1 uA | -0.6934 | 10 of 20 decisions | 3.58 |
+| retention | 2 uA | -0.6873 | 17 of 20 decisions | 4.72 |
 
-We rate 20 uA in fast mode and 1 uA in retention, each with at least a fifth of the pump's capacity to spare at ss_cold. At 24 uA in fast mode the pump runs three periods in four, and in an earlier revision (comparator from its schematic) 27 uA ran every period and held only -0.690 V, unregulated. At 2 uA in retention four decisions in five pump. The supply current at 1 uA, 3.56 uA, lies above the 3 uA that the retention row sets at 5 nA, so the retention rating rests on the level and the pump's capacity, not on the supply current. A larger load lifts VBB out of its window. The model's load curve below extends to 30 uA but is no rating.
+We rate 20 uA in fast mode and 1 uA in retention, each with at least a fifth of the pump's capacity to spare at ss_cold. At 24 uA in fast mode the pump runs three periods in four, and in an earlier revision (comparator from its schematic) 27 uA ran every period and held only -0.690 V, unregulated. At 2 uA in retention 17 decisions in 20 pump. The supply current at 1 uA, 3.58 uA, lies above the 3 uA that the retention row sets at 5 nA, so the retention rating rests on the level and the pump's capacity, not on the supply current. A larger load lifts VBB out of its window. The model's load curve below extends to 30 uA but is no rating.
 
 ### READY
 
@@ -69,33 +69,33 @@ READY rises once after each reset, at the first decision that finds VBB at the l
 
 ## Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone with ../shared beside it, which calls `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of revision 87d8214, which differs from this one in documents only. In the transistor rows all five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller from its routed netlist, whose kit cells, like the benches' drivers, are simulated from the kit's own layouts, extracted the same way. The model rows come from the real-number model fitted at the same corner (doc/notes/model.md). The mismatch rows use 10 fixed-seed samples at tt. The decks' solver settings agree with 0.1 ns reference runs (doc/notes/convergence.md).
+Every figure below comes from one CI run (`.ci/run` on a clean clone with ../shared beside it, which calls `signoff run signoff/vbb_core.toml` and `signoff run signoff/vbbgen.toml`) of revision de6b6a2, which differs from this one in documents only. In the transistor rows all five analog cells are simulated from their drawn layout, extracted by Magic with capacitance only, and the controller from its routed netlist, whose kit cells, like the benches' drivers, are simulated from the kit's own layouts, extracted the same way. The model rows come from the real-number model fitted at the same corner (doc/notes/model.md). The mismatch rows use 10 fixed-seed samples at tt. The decks' solver settings agree with 0.1 ns reference runs (doc/notes/convergence.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | Pump-down to -0.70 V within 50 mV, fast mode, 50 pF (us) | at most 4 | 0.78 | 1.65 | 0.66 | transistors, core and kit cells extracted |
 | Largest voltage on a 1.8 V device, pump-down (V) | at most 1.95 | 1.62 | 1.62 | 1.59 | transistors, core and kit cells extracted |
 | Mean level, fast mode, 20 uA (V) | -0.75 to -0.65 | -0.688 | -0.685 | -0.697 | transistors, core and kit cells extracted |
-| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.702 to -0.682 | | | transistors, core and kit cells extracted |
+| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.702 to -0.679 | | | transistors, core and kit cells extracted |
 | Ripple, fast mode, 20 uA (mV peak to peak) | at most 80 | 42 | 13 | 52 | transistors, core and kit cells extracted |
 | Efficiency, 35 kOhm (%) | at least 35 | 39.3 | 38.7 | 36.1 | transistors, core and kit cells extracted |
-| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.700 | -0.703 | -0.706 | transistors, core and kit cells extracted |
-| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.715 to -0.692 | | | transistors, core and kit cells extracted |
-| Retention supply current, 16 us (uA) | at most 3 | 2.34 | | | transistors, core and kit cells extracted |
+| Mean level, retention, 5 nA (V) | -0.75 to -0.65 | -0.702 | -0.694 | -0.704 | transistors, core and kit cells extracted |
+| Same, 10 fixed-seed mismatch samples (V) | -0.75 to -0.65 | -0.715 to -0.689 | | | transistors, core and kit cells extracted |
+| Retention supply current, 16 us (uA) | at most 3 | 2.25 | | | transistors, core and kit cells extracted |
 | Start-up from a 2 us ramp, fast / retention (us) | at most 6 | 3.02 / 2.87 | 4.68 / 3.83 | 2.87 / 2.77 | transistors, core and kit cells extracted |
-| Largest voltage on a 1.8 V device, start-up, fast / retention (V) | at most 1.95 | 1.46 / 1.46 | 1.30 / 1.41 | 1.59 / 1.59 | transistors, core and kit cells extracted |
-| Whole sequence, worst level error (mV) | at most 50 | 12.8 | 15.2 | 5.1 | transistors, core and kit cells extracted |
+| Largest voltage on a 1.8 V device, start-up, fast / retention (V) | at most 1.95 | 1.46 / 1.46 | 1.30 / 1.30 | 1.59 / 1.59 | transistors, core and kit cells extracted |
+| Whole sequence, worst level error (mV) | at most 50 | 12.7 | 14.4 | 7.2 | transistors, core and kit cells extracted |
 | Unregulated \|VBB\|/VDD at 1.1 V, 1 uA (%), stretch | at least 90 | | 95.4 | | transistors, core and kit cells extracted |
 | Pump-down, model against transistors (%) | at most 15 | 2.7 | 1.3 | 2.7 | model |
-| Retention supply current, 10 ms (uA) | at most 3 | 2.31 | | | model |
+| Retention supply current, 10 ms (uA) | at most 3 | 2.21 | | | model |
 | Mean level, retention, 10 ms (V) | -0.75 to -0.65 | -0.700 | -0.693 | -0.704 | model |
 | Failed checks of the logic bench | 0 | 0 | | | RTL and gates around the model |
 | Unknown outputs after reset | 0 | 0 | | | RTL and gates |
 | Violations after routing | 0 | 0 | | | routed controller |
-| Setup slack, slow / fast Liberty (ns) | at least 0 | 6.52 / 9.68 | | | routed controller |
-| Hold slack, slow / fast Liberty (ns) | at least 0 | 1.63 / 0.14 | | | routed controller |
+| Setup slack, slow / fast Liberty (ns) | at least 0 | 6.61 / 9.69 | | | routed controller |
+| Hold slack, slow / fast Liberty (ns) | at least 0 | 1.58 / 0.13 | | | routed controller |
 
-The switching point lies at -0.686 V (VBB = -8/7 VREF), above the target, because a pump-down at 1.3 V ends 0.5 to 1.5 pump steps past it: the regulated means centre on -0.70 V over the corners, and the pump-down runs reach their lowest VBB at -0.699 V (ss_cold), -0.726 V (ff_hot) and -0.730 V (tt), inside the window (doc/notes/ff-hot-overshoot.md). The efficiency at ff_hot has 1.1 points over its limit here and 0.9 points in the 0.1 ns reference run of the same deck, and the retention current 0.66 uA under its limit here and 0.67 uA in its reference (doc/notes/convergence.md, Kit cells extracted).
+The switching point lies at -0.686 V (VBB = -8/7 VREF), above the target, because a pump-down at 1.3 V ends 0.5 to 1.5 pump steps past it: the regulated means centre on -0.70 V over the corners, and the pump-down runs reach their lowest VBB at -0.699 V (ss_cold), -0.726 V (ff_hot) and -0.730 V (tt), inside the window (doc/notes/ff-hot-overshoot.md). The efficiency at ff_hot has 1.1 points over its limit here and 0.9 points in the 0.1 ns reference run of the same deck, and the retention current 0.75 uA under its limit here and 0.76 uA in its reference (doc/notes/convergence.md, sections Kit cells extracted and Retention deck at reltol=1e-4).
 
 The stress maxima of the rows sit on the pump's discharge PMOS x20 (ND to E) or its x4 (F to NC). `make check` prints the device, terminal pair and time of each maximum.
 
@@ -108,7 +108,9 @@ Rows of the project's own, from the same run:
 | Same, release at 1 us (V) | -0.75 to -0.65 | -0.692 / -0.698 | -0.672 / -0.679 | -0.693 / -0.705 |
 | Pump periods in the retention window | at least 1 | 1 | 2 | 1 |
 | Pump periods in the retention phase of the whole sequence | at least 1 | 1 | 2 | 1 |
-| Supply current in that phase, from a start at 0 V, worst 16 us window (uA) | at most 3 | 2.34 | | |
+| Supply current in that phase, from a start at 0 V, worst 16 us window (uA) | at most 3 | 2.24 | | |
+| Comparator clock pulses in each 16 CLK periods of steady retention | exactly 1 | 1 | 1 | 1 |
+| Shortest comparator clock pulse in steady retention (ns) | at least 20 | 24.4 | 21.4 | 24.8 |
 
 Rows of the drawn cells, each on a bench that holds its block alone (signoff/vbb_core.toml, same run):
 
@@ -120,7 +122,7 @@ Rows of the drawn cells, each on a bench that holds its block alone (signoff/vbb
 | Clock driver dead time at ss_cold into the drawn ECG and pump (ns) | at least 3.5, the ECG pull-down's fall | 6.34 |
 | Dead time less the ECG pull-down's fall (ns) | at least 0 | 0.55 (ff_hot) to 3.02 |
 
-Four planted faults were caught in the same run: the pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate), thin-oxide transfer NMOS in schematic and layout (the pump-down stress row reads 1.86 to 2.28 V), the divider's 7 and 8 units exchanged in schematic and layout (the model's retention level reads -0.547 to -0.535 V), and a prescaler that divides by 15 (the logic bench counts 3040 failures).
+Four planted faults were caught in the same run: the pump drawn without its deep n-well (lvs reports VBB shorted to the VSS substrate), thin-oxide transfer NMOS in schematic and layout (the pump-down stress row reads 1.86 to 2.28 V), the divider's 7 and 8 units exchanged in schematic and layout (the model's retention level reads -0.547 to -0.535 V), and a prescaler that divides by 15 (the logic bench counts 2941 failures).
 
 ## Area
 
@@ -154,7 +156,7 @@ The clock driver: three slabs of shared-diffusion rows, outputs at the bottom ed
 
 ## Curves
 
-`make datasheet-plots` draws these from the spec folder of a sign-off run (build/signoff/vbbgen/spec: the pump-down, start-up and retention waveforms, the model bench's output and values.csv) and from the output of `make sweeps`, with tools/datasheet_plots.py. The first four come from the CI run of revision 87d8214, all five analog cells and every kit cell extracted. The unregulated sweep comes from an earlier revision, as its caption says.
+`make datasheet-plots` draws these from the spec folder of a sign-off run (build/signoff/vbbgen/spec: the pump-down, start-up and retention waveforms, the model bench's output and values.csv) and from the output of `make sweeps`, with tools/datasheet_plots.py. The first four come from the CI run of revision de6b6a2, all five analog cells and every kit cell extracted. The unregulated sweep comes from an earlier revision, as its caption says.
 
 Pump-down from 0 V in fast mode, transistors (core extracted) and the model fitted at the same corner. The grey band is the -0.75 to -0.65 V window. Every corner's pump-down stays inside it, with its lowest VBB between -0.699 V (ss_cold) and -0.730 V (tt):
 
@@ -208,4 +210,4 @@ The VBB row takes 13/6 from VMID, the divider of that revision; the divider of 7
 - The efficiency at ff_hot lies 1.1 points above its 35 % limit in the CI run and 0.9 points in the 0.1 ns reference run of the same deck (doc/notes/convergence.md, Kit cells extracted). The controller's kit cells, simulated from their extracted layout, cost about 1.2 points there before the controller's switching was cut (doc/notes/ctrl-switching.md).
 - The drawn comparator and clock driver cost about 3 points of fast-mode efficiency each against their schematics, from the wiring of nets that switch every period (doc/notes/cmp-layout.md, doc/notes/clkdrv-layout.md). The comparator's logic rows have since been redrawn, which cut its decision energy by 17 % (doc/notes/cmp-layout-energy.md).
 - Magic counts the metal over metal inside a MIM as wiring, so the extracted pump carries about 3 % more capacitance on its plates than it has, and reads that much more current.
-- The kit gives no Liberty view below 1.28 V, so static timing signs off the controller at 1.28 V (slow) and 1.95 V (fast) only, and at 1.1 V the controller's timing is not signed off as a whole. The transistor rows at ss_cold hold its comparator clock: in retention CMPCK carries exactly one pulse in every 16 CLK periods, the shortest 21.0 ns wide (retention_cmpck_pulses and retention_cmpck_width).
+- The kit gives no Liberty view below 1.28 V, so static timing signs off the controller at 1.28 V (slow) and 1.95 V (fast) only, and at 1.1 V the controller's timing is not signed off as a whole. The transistor rows at ss_cold hold its comparator clock: in retention CMPCK carries exactly one pulse in every 16 CLK periods, the shortest 21.4 ns wide, as in its 0.1 ns reference (retention_cmpck_pulses and retention_cmpck_width).

@@ -156,7 +156,7 @@ The comparator clock rows (retention_cmpck_pulses and retention_cmpck_width) rea
 
 In the reference every frame's CMPCK pulse at ss_cold is 21.37 to 21.39 ns wide. At 3e-4 and 2e-4 the rising edge starts up to 1.3 ns late in single frames, with points about 1 ns apart on the edge, so the shortest pulse reads 0.4 to 1.3 ns short, and the supply current differs by up to 1.3 %. At 1e-4 every figure agrees within 0.2 % and 0.1 mV, and the retention deck now runs at reltol=1e-4 with its 5 ns maximum step. A 2 ns maximum step at 3e-4 read 20.47 ns at ss_cold, no better. One run took 185, 212 and 269 user seconds at tt and 193, 214 and 285 at ss_cold at 3e-4, 2e-4 and 1e-4, with up to eight other simulations on the machine. The references took 1092 s (ss_cold), 862 s (tt) and 841 s (2 uA) of wall time.
 
-The mismatch samples at tt are read for their level only (level_retention_mismatch), which agrees within 1.3 mV at 3e-4 in every comparison above, so the deck sets reltol=3e-4 when the sign-off's mismatch switch (MC_MM_SWITCH) is on. The CI run of revision c6dc0b4, with every retention run at 1e-4 and the function deck at 1e-4, took 203.9 CPU-minutes, over the 200 that CI may use, and the ten samples took 3497 of the retention deck's 4659 s in the CI run of revision 01ed255.
+The mismatch samples at tt are read for their level only (level_retention_mismatch), which agrees within 1.3 mV at 3e-4 in every comparison above, so the deck sets reltol=3e-4 when the sign-off's mismatch switch (MC_MM_SWITCH) is on. The CI run of revision c6dc0b4, with every retention run at 1e-4 and the function deck at 1e-4, took 203.9 CPU-minutes, over the 200 that CI may use, and the ten samples took 3497 of the retention deck's 4659 s in the CI run of revision 01ed255. In the CI run of revision de6b6a2 the samples at 3e-4 took 2473 s, and their levels lay within 4.4 mV of those at 1e-4 in the run of 01ed255 (sample 2), inside the 10 mV to which a level must agree.
 
 The function deck at tt on the same revision read ret_idd_worst_ua 2.2646 at 3e-4 and 2.2437 at 1e-4, against 2.2394 in its reference, and level_error_mv 12.74 and 12.70 against 10.45. At 3e-4 the current differs by 1.1 %, so the function deck too now runs at reltol=1e-4. One run took 563 user seconds at 1e-4, and the reference 1766 s of wall time.
 

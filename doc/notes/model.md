@@ -57,7 +57,7 @@ With the divider's 6 and 7 units exchanged (the fault of that revision) the divi
 
 ## Results with the drawn core
 
-From the CI run of revision c4e4654 (`.ci/run` on a clean clone; the bench model of `signoff run signoff/vbbgen.toml`), all five analog cells extracted, the controller as its routed netlist, the divider of 7 and 8 units:
+From the CI run of revision c4e4654 (`.ci/run` on a clean clone; the bench model of `signoff run signoff/vbbgen.toml`), all five analog cells extracted, the controller as its routed netlist with its kit cells from the kit's bare SPICE netlists (no junction areas, so its switching current reads low), the divider of 7 and 8 units:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -86,22 +86,22 @@ With the divider's 7 and 8 units exchanged (tests/faults/divider_units.patch), t
 
 ## Results with the kit cells extracted
 
-From the CI run of revision 87d8214 (`.ci/run` on a clean clone), with the five analog cells extracted, every kit cell of the controller and of the decks' drivers simulated from the kit's layout, extracted, the controller with its switching cut (Controller switching current with its cells extracted) and the comparator's logic rows redrawn. The model bench lists those kit cells among its cells and includes no bare kit netlist, so a deck that used another kit cell would stop ngspice.
+From the CI run of revision de6b6a2 (`.ci/run` on a clean clone), with the five analog cells extracted, every kit cell of the controller and of the decks' drivers simulated from the kit's layout, extracted, the controller with its switching cut (Controller switching current with its cells extracted) and deciding on the count of 1 (Comparator clock from a rippling count at ss_cold), and the comparator's logic rows redrawn. The model bench lists those kit cells among its cells and includes no bare kit netlist, so a deck that used another kit cell would stop ngspice.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | pump-down, transistors (us) | 0.779 | 1.647 | 0.657 |
 | pump-down, model (us) | 0.800 | 1.625 | 0.675 |
 | agreement (%, at most 15) | 2.75 | 1.33 | 2.74 |
-| retention supply current, 10 ms (uA) | 2.31 | 2.06 | 2.75 |
+| retention supply current, 10 ms (uA) | 2.21 | 1.97 | 2.65 |
 | retention level, 10 ms (V) | -0.700 | -0.693 | -0.704 |
-| I_CTRL_RET (uA) | 1.92 | 1.70 | 2.16 |
+| I_CTRL_RET (uA) | 1.82 | 1.61 | 2.06 |
 | I_CTRL_FAST (uA) | 0.55 | 0.49 | 0.61 |
 | Q_DECISION (fC) | 131 | 104 | 154 |
-| supply charge, skipped period, fast / retention (fC) | 28 / 96 | 25 / 85 | 37 / 115 |
+| supply charge, skipped period, fast / retention (fC) | 28 / 91 | 25 / 81 | 37 / 110 |
 | V_SWITCH at VMID (mV) | -0.76 | -0.61 | -0.79 |
 | T_DECIDE (ns) | 4.6 | 11.5 | 2.6 |
 | VDD_MIN (V) | 0.900 | 1.006 | 0.769 |
 | fast-mode efficiency at 20 uA (%) | 40.5 | 39.0 | 37.2 |
 
-The pump's fit (C_PUMP, Q_MAX), C_WELL, RATIO and R_DIV agree with the table above within 0.3 %, and V_LOSS within 0.5 mV. The retention current is 0.55 uA higher at tt than in the run of revision c4e4654, from the controller's cells' junctions and wiring, less the synchroniser that no longer switches. The transistor rows of the same run read a retention current of 2.34 uA at tt and an efficiency at 20 uA of 39.3 / 38.7 / 36.1 %, so the model reads 0.3 to 1.2 points high on efficiency and is still not used for that row.
+The pump's fit (C_PUMP, Q_MAX), C_WELL, RATIO and R_DIV agree with the table above within 0.3 %, and V_LOSS within 0.5 mV. The retention current is 0.45 uA higher at tt than in the run of revision c4e4654, from the controller's cells' junctions and wiring, less the synchroniser that no longer switches. The decode of the count of 1 took I_CTRL_RET down by 0.1 uA at every corner against the CI run of revision 87d8214, and left the other parameters as they were. The transistor rows of the same run read a retention current of 2.25 uA at tt and an efficiency at 20 uA of 39.3 / 38.7 / 36.1 %, so the model reads 0.3 to 1.2 points high on efficiency and is still not used for that row.
