@@ -156,7 +156,7 @@ The comparator clock rows (retention_cmpck_pulses and retention_cmpck_width) rea
 
 In the reference every frame's CMPCK pulse at ss_cold is 21.37 to 21.39 ns wide. At 3e-4 and 2e-4 the rising edge starts up to 1.3 ns late in single frames, with points about 1 ns apart on the edge, so the shortest pulse reads 0.4 to 1.3 ns short, and the supply current differs by up to 1.3 %. At 1e-4 every figure agrees within 0.2 % and 0.1 mV, and the retention deck now runs at reltol=1e-4 with its 5 ns maximum step. A 2 ns maximum step at 3e-4 read 20.47 ns at ss_cold, no better. One run took 185, 212 and 269 user seconds at tt and 193, 214 and 285 at ss_cold at 3e-4, 2e-4 and 1e-4, with up to eight other simulations on the machine. The references took 1092 s (ss_cold), 862 s (tt) and 841 s (2 uA) of wall time.
 
-The mismatch samples at tt are read for their level only (level_retention_mismatch), which agrees within 1.3 mV at 3e-4 in every comparison above, so the deck sets reltol=3e-4 when the sign-off's mismatch switch (MC_MM_SWITCH) is on. The CI run of revision c6dc0b4, with every retention run at 1e-4 and the function deck at 1e-4, took 203.9 CPU-minutes, over the 200 that CI may use, and the ten samples took 3497 of the retention deck's 4659 s in the CI run of revision 01ed255. In the CI run of revision de6b6a2 the samples at 3e-4 took 2473 s, and their levels lay within 4.4 mV of those at 1e-4 in the run of 01ed255 (sample 2), inside the 10 mV to which a level must agree.
+The mismatch samples at tt are read for their level only (level_retention_mismatch), which agrees within 1.3 mV at 3e-4 in every comparison above, so the deck sets reltol=3e-4 when the sign-off's mismatch switch (MC_MM_SWITCH) is on. The CI run of revision c6dc0b4, with every retention run at 1e-4 and the function deck at 1e-4, took 203.9 CPU-minutes, over the 200 that CI may use, and the ten samples took 3497 of the retention deck's 4659 s in the CI run of revision 01ed255. In the CI run of revision de6b6a2 the samples at 3e-4 took 2473 s, and their levels lay within 4.4 mV of those at 1e-4 in the run of 01ed255 (sample 2), inside the 10 mV to which a level must agree. The 0.1 ns reference of that CI run's sample 2 reads -0.6959 V, against -0.6931 V at 3e-4 (2.9 mV) and -0.6975 V at 1e-4 (1.5 mV); it took 1095 s of wall time.
 
 The function deck at tt on the same revision read ret_idd_worst_ua 2.2646 at 3e-4 and 2.2437 at 1e-4, against 2.2394 in its reference, and level_error_mv 12.74 and 12.70 against 10.45. At 3e-4 the current differs by 1.1 %, so the function deck too now runs at reltol=1e-4. One run took 563 user seconds at 1e-4, and the reference 1766 s of wall time.
 
@@ -178,16 +178,16 @@ A 5 ns maximum step at reltol=1e-4 costs less than a 0.5 ns step, because in the
 
 Seconds of each top-level bench in five CI runs (`.ci/run` on a clean clone, summed over each bench's run folders, every ngspice run single-threaded):
 
-| Bench (runs) | 54e2985, 191.8 CPU-min | 66f97de, 212.0 CPU-min | c4e4654, 176.0 CPU-min | ba58833, 217.3 CPU-min | 87d8214, 141.3 CPU-min | c6dc0b4, 203.9 CPU-min | 01ed255, 201.5 CPU-min |
-|---|---|---|---|---|---|---|---|
-| retention (13) | 3432 | 3762 | 3366 | 4709 | 2934 | 4674 | 4659 |
-| function (3) | 1726 (26 us) | 2159 (34 us) | 1863 | 2001 | 1320 | 2510 | 2127 |
-| startup (12) | 2347 | 2615 | 1502 (3e-4) | 1943 | 1131 | 1514 | 1561 |
-| fast (13) | 1308 | 1420 | 1435 | 2129 | 1268 | 1359 | 1569 |
-| pumpdown (3) | 433 | 445 | 296 (3e-4) | 411 | 230 | 258 | 332 |
-| unregulated (1) | 103 | 113 | 107 | 143 | 71 | 94 | 116 |
+| Bench (runs) | 54e2985, 191.8 CPU-min | 66f97de, 212.0 CPU-min | c4e4654, 176.0 CPU-min | ba58833, 217.3 CPU-min | 87d8214, 141.3 CPU-min | c6dc0b4, 203.9 CPU-min | 01ed255, 201.5 CPU-min | de6b6a2, 175.6 CPU-min |
+|---|---|---|---|---|---|---|---|---|
+| retention (13) | 3432 | 3762 | 3366 | 4709 | 2934 | 4674 | 4659 | 3496 |
+| function (3) | 1726 (26 us) | 2159 (34 us) | 1863 | 2001 | 1320 | 2510 | 2127 | 2204 |
+| startup (12) | 2347 | 2615 | 1502 (3e-4) | 1943 | 1131 | 1514 | 1561 | 1352 |
+| fast (13) | 1308 | 1420 | 1435 | 2129 | 1268 | 1359 | 1569 | 1413 |
+| pumpdown (3) | 433 | 445 | 296 (3e-4) | 411 | 230 | 258 | 332 | 357 |
+| unregulated (1) | 103 | 113 | 107 | 143 | 71 | 94 | 116 | 89 |
 
-54e2985 (its run was of commit 27aa70d, which differs from it in documents only and is not in this history) had the divider of 6 and 7 units and the function deck of 26 us; 66f97de the divider of 7 and 8 units, the 34 us function deck and pump-down and start-up at reltol=1e-4; c4e4654 differs from 66f97de only in pump-down and start-up at reltol=3e-4. ba58833 and 87d8214 simulate every kit cell from its extracted layout and hold the reworked controller and comparator; ba58833 ran eight simulations at once, 87d8214 and c6dc0b4 five and 01ed255 four; c6dc0b4 and 01ed255 run the retention and function decks at reltol=1e-4; and every column sums the wall seconds of the runs, which eight at once stretch well beyond their CPU time. The same deck costs a few percent more or less from one run to the next with the load of the machine.
+54e2985 (its run was of commit 27aa70d, which differs from it in documents only and is not in this history) had the divider of 6 and 7 units and the function deck of 26 us; 66f97de the divider of 7 and 8 units, the 34 us function deck and pump-down and start-up at reltol=1e-4; c4e4654 differs from 66f97de only in pump-down and start-up at reltol=3e-4. ba58833 and 87d8214 simulate every kit cell from its extracted layout and hold the reworked controller and comparator; ba58833 ran eight simulations at once, 87d8214 and c6dc0b4 five, 01ed255 and de6b6a2 four; c6dc0b4, 01ed255 and de6b6a2 run the retention and function decks at reltol=1e-4, and de6b6a2 the retention deck's mismatch samples at 3e-4; and every column sums the wall seconds of the runs, which eight at once stretch well beyond their CPU time. The same deck costs a few percent more or less from one run to the next with the load of the machine.
 
 ## Runs
 

@@ -1,6 +1,6 @@
 # Comparator clock from a rippling count at ss_cold
 
-The retention frame used to be the prescaler's count of 0, decoded from all four ripple stages. The RTL took it that the count settles while CLK is high. At ss_cold (ss, 1.1 V, 0 C) each dfrtn_1 stage takes 6 to 7 ns once the kit cells carry their junction areas, so a ripple through all four stages outlasts the 25 ns high phase. Two things went wrong while CLK was low:
+The retention frame used to be the prescaler's count of 0, decoded from all four ripple stages. The RTL took it that the count settles while CLK is high. At ss_cold (ss, 1.1 V, 0 C), with the kit cells carrying their junction areas, a ripple through all four dfrtn_1 stages outlasts the 25 ns high phase. We did not probe the stages; the late pulse below shows it. Two things went wrong while CLK was low:
 
 - The frame's own CMPCK pulse rose 12.4 to 13 ns after CLK fell and was only 14.2 to 14.9 ns wide.
 - On the way from 7 to 8 the count passes a transient 0 (0111, 0110, 0100, 0000, 1000). decide rose during that transient, and the comparator clock gate passed runts of 0.02 to 2.8 ns into the comparator. There were four such runts in 19 frames.
